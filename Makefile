@@ -1,0 +1,48 @@
+# sram16x16
+
+TCLSH ?= tclsh
+CONFIG := signoff/sram16x16.toml
+
+.PHONY: all sizes netlist benches generated rebuilt tests test sim signoff sweep clean
+
+all: generated
+
+# regenerate the committed views in place
+sizes:
+	$(TCLSH) sizing/gen_sizes.tcl -out ip/sizes.spi
+
+netlist:
+	$(TCLSH) ip/gen/sram16x16.tcl ip/sram16x16.spi
+
+benches:
+	$(TCLSH) benches/gen/benches.tcl benches
+
+generated: sizes netlist benches
+
+# rebuild the generated views under build/, where the sign-off compares them
+rebuilt:
+	mkdir -p build/sizes build/gen/benches
+	$(TCLSH) sizing/gen_sizes.tcl -out build/sizes/sizes.spi
+	$(TCLSH) ip/gen/sram16x16.tcl build/gen/sram16x16.spi
+	$(TCLSH) benches/gen/benches.tcl build/gen/benches
+
+tests:
+	$(TCLSH) tests/all.tcl
+
+# what CI runs
+test: tests rebuilt
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# checkerboard written and read at typical
+sim:
+	signoff sim $(CONFIG) function --corner tt
+
+signoff: rebuilt
+	signoff run $(CONFIG)
+
+sweep:
+	signoff sim $(CONFIG) sweep --corner tt
+
+clean:
+	rm -rf build

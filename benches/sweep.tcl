@@ -1,0 +1,147 @@
+#!/usr/bin/env tclsh
+# wwl driver size sweep
+
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project_root benches sweep_lib.tcl]
+
+# sweep points around the logical-effort size, 0.5x to 2x
+set scales {0.5 0.63 0.794 1.0 1.26 1.587 2.0}
+set le_index 3
+
+# wwl load: 16 cells and the row wire at 0.15 fF/um over 16 x 4.0 um
+set cells 16
+set wire_ff 9.6
+
+proc fail {message} {
+    puts stderr "sweep: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read every ".param name=value" pair of the sizes file
+proc read_sizes {path} {
+    set sizes {}
+    foreach line [split [read_text $path] \n] {
+        if {![string match .param* $line]} {
+            continue
+        }
+        foreach {- name value} [regexp -all -inline {([a-z_]+)=([0-9.]+u)} $line] {
+            dict set sizes $name $value
+        }
+    }
+    foreach name {dec_wwl_wn dec_wwl_wp} {
+        if {![dict exists $sizes $name]} {
+            fail "$path has no $name"
+        }
+    }
+    return $sizes
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+set folder [environment SIGNOFF_DIR]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set pdk_root [environment PDK_ROOT]
+set sizes [read_sizes [file join $project_root ip sizes.spi]]
+set le_wn [expr {[string trimright [dict get $sizes dec_wwl_wn] u]}]
+set le_wp [expr {[string trimright [dict get $sizes dec_wwl_wp] u]}]
+puts "logical-effort wwl driver: wn $le_wn um, wp $le_wp um, at $env(SIGNOFF_CORNER)"
+
+# load the kit's models as signoff does
+file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+set channel [open [file join $folder .spiceinit] a]
+puts $channel "set num_threads=1"
+close $channel
+set env(PDK) ihp-sg13g2
+
+# One deck per size. The cells hold q low with wbl low, so no cell flips and
+# the load is the one the sizing measured.
+proc write_deck {path wn wp} {
+    global header netlist project_root pdk_root sizes cells wire_ff
+    set lines [list "* wwl driver sweep, wn $wn um" \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+        ".include [file join $project_root ip bit_half.spi]" \
+        ".include [file join $project_root ip bitcell.spi]"]
+
+    # sizes, with the swept pair replaced
+    dict for {name value} $sizes {
+        if {$name ni {dec_wwl_wn dec_wwl_wp}} {
+            lappend lines ".param $name=$value"
+        }
+    }
+    lappend lines [format ".param dec_wwl_wn=%.4fu dec_wwl_wp=%.4fu" $wn $wp]
+
+    # supply and wr_i through the kit's buffer, row selected
+    lappend lines "vdd vdd 0 {vdd}" \
+        "vwr wr_src 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)" \
+        "xwr_buf wr_i wr_src vdd 0 sg13g2_buf_2" \
+        "xdec vdd vdd vdd vdd wr_i 0 wwl rwl rwl_b vdd 0 rowdec"
+
+    # 16-cell word line
+    for {set i 0} {$i < $cells} {incr i} {
+        lappend lines "xcell$i 0 vdd wwl 0 vdd 0 vdd 0 bitcell"
+        lappend lines ".ic v(xcell$i.q)=0 v(xcell$i.q_b)={vdd}"
+    }
+    lappend lines "cwire wwl 0 ${wire_ff}f"
+
+    # both edges at 50 %
+    lappend lines ".tran 10p 7n" \
+        ".meas tran t_rise trig v(wr_i) val='vdd/2' rise=1 targ v(wwl) val='vdd/2' rise=1" \
+        ".meas tran t_fall trig v(wr_i) val='vdd/2' fall=1 targ v(wwl) val='vdd/2' fall=1" \
+        ".meas tran delay_ps param='(t_rise + t_fall) / 2 * 1e12'" \
+        ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Run one deck and return its delay in ps; any failure stops the bench
+proc run_deck {name} {
+    global folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    if {$status} {
+        fail "ngspice failed on $name.sp ($message); see [file join $folder $name.log]"
+    }
+    set log [file join $folder $name.log]
+    if {[catch {sweep::parse_delay [read_text $log] $log} delay]} {
+        fail $delay
+    }
+    return $delay
+}
+
+# sweep
+set delays {}
+foreach scale $scales {
+    set name [format "wwl_%03d" [expr {round($scale * 100)}]]
+    write_deck [file join $folder $name.sp] [expr {$le_wn * $scale}] [expr {$le_wp * $scale}]
+    set delay [run_deck $name]
+    lappend delays $delay
+    puts [format "size %.2fx: wn %.3f um, wr_i to wwl %.1f ps" $scale [expr {$le_wn * $scale}] $delay]
+    flush stdout
+}
+
+# ratio to the least delay
+set least [tcl::mathfunc::min {*}$delays]
+set best [lsearch -exact $delays $least]
+puts [format "least delay %.1f ps at %.2fx" $least [lindex $scales $best]]
+puts [format "wwl_delay_ratio = %.4f" [sweep::ratio $delays $le_index]]

@@ -1,0 +1,45 @@
+# Design failures
+
+Each failure met while building the macro, with its cause and the fix. Block
+figures come from the block benches under benches/blocks/ on the schematic.
+
+## Periphery
+
+- **Slow word-line decode and a thin data-hold margin.** The first nand2 of
+  the row decoder (0.6/0.45 um) drove the word-line driver at a fan-out of
+  about 13. At ss, 1.08 V, -40 C, sel to wwl took 375 ps and the data-hold
+  ratio (write_drv delay over the wr-to-wwl fall) was only 1.31. The nand2
+  was widened to 0.9/0.6 um, which gave 234 ps and a ratio of 1.71.
+- **Hot idle current set by idle-off pull-ups.** The wide PMOS pull-ups of
+  the word-line and strobe drivers, off while idle, dominated the periphery's
+  leakage at ff, 105 C. A stack of equal drive leaks about 0.64 times a single
+  device, while L = 0.2 um leaks about 0.3 times for 0.68 times the drive, so
+  those pull-ups were drawn 0.2 um long and rwl_b got a stacked NMOS. The
+  periphery went from 524 to 422 nA at ff, 105 C, 1.0 V. The longer pull-ups
+  cost about 50 ps on wwl and rwl, which the sizing now accounts for.
+
+## Sizing
+
+- **Stale gate copy.** The capacitance deck holds copies of the decoder's
+  nand2 and nand4. After the nand2 was resized, the generator stopped with
+  "c_nand2 (2.178 fF) differs from the row decoder's c_dec_wr_i (3.120 fF)".
+  The copy was brought in step; the generator keeps that comparison.
+- **Wrong model set.** Without `PDK=ihp-sg13g2`, ngspice's start-up file
+  loads another kit's compiled models and every device fails. The generator
+  and the sweep bench set the variable themselves.
+- **Measure window taken from a measure.** ngspice rejects another measure's
+  result as `from=`. The capacitance deck uses fixed windows on known ramps.
+
+## Benches
+
+- **Measures evaluated twice.** A deck with `.control`, `run` and `.endc`
+  evaluates the netlist's `.meas` lines a second time after the control
+  block, and a `param` measure then fails. The signoff decks use plain
+  `.tran` and `.meas` only.
+- **.ic takes no parameter.** `.ic v(q)={vdd}` is a syntax error in ngspice,
+  so stored ones are set to 0.9 V, below the lowest supply, and the latch
+  restores the rail in the first picoseconds.
+- **Whole-macro transients too slow.** With the default sparse solver and
+  reltol = 1e-4 the first 25 ns of the function bench took 239 s. KLU with
+  the default reltol took 50 s for the same window, so the configuration
+  uses `method=gear klu`.
