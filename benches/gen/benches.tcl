@@ -34,6 +34,17 @@ proc bus_set {prefix width time value} {
     for {set b 0} {$b < $width} {incr b} { pin_set $prefix$b $time [expr {($value >> $b) & 1}] }
 }
 
+# idle strobes, address and data at time zero
+proc start_inputs {address data} {
+    global abits bits
+    upvar #0 waves waves
+    array unset waves
+    bus_init addr $abits $address
+    bus_init bit_in $bits $data
+    pin_init wr 0
+    pin_init rd 0
+}
+
 proc level {bit} { return [expr {$bit ? "\{vdd\}" : "0"}] }
 
 proc pwl_source {name} {
@@ -144,8 +155,6 @@ proc own_word {word} {
 # word corrupted by a zero setup or hold shows at its read-back.
 proc function_bench {} {
     global words bits abits
-    upvar #0 waves waves
-    array unset waves
 
     set write_high 5.0
     set write_low 5.0
@@ -157,10 +166,7 @@ proc function_bench {} {
     set checks {}
     set time 2.0
 
-    bus_init addr $abits 0
-    bus_init bit_in $bits [checkerboard 0]
-    pin_init wr 0
-    pin_init rd 0
+    start_inputs 0 [checkerboard 0]
 
     set passes {
         checkerboard {} inverse {} own {park}
@@ -236,18 +242,13 @@ proc function_bench {} {
 # odd columns ones, so each direction is read against 15 opposite cells.
 proc read_bench {} {
     global words bits abits ic_one
-    upvar #0 waves waves
-    array unset waves
 
     set ones 5
     set zeros 10
     set slot 12.0
     set rd_low_least 1.0
 
-    bus_init addr $abits $ones
-    bus_init bit_in $bits 0
-    pin_init wr 0
-    pin_init rd 0
+    start_inputs $ones 0
 
     set t_rd_rise 2.0
     set t_to_zeros [expr {$t_rd_rise + $slot}]
@@ -325,16 +326,11 @@ proc read_bench {} {
 # half of them each way
 proc write_bench {} {
     global words bits abits
-    upvar #0 waves waves
-    array unset waves
 
     set pulse 5.0
     set gap 5.0
 
-    bus_init addr $abits 0
-    bus_init bit_in $bits 0xAAAA
-    pin_init wr 0
-    pin_init rd 0
+    start_inputs 0 0xAAAA
 
     set t_first 2.0
     set t_second [expr {$t_first + $pulse + $gap}]
@@ -392,12 +388,7 @@ proc write_bench {} {
 # ---------------------------------------------------------------- leakage
 proc leakage_bench {} {
     global words bits abits
-    upvar #0 waves waves
-    array unset waves
-    bus_init addr $abits 0
-    bus_init bit_in $bits 0
-    pin_init wr 0
-    pin_init rd 0
+    start_inputs 0 0
 
     set lines [header "sram16x16 leakage bench"]
     lappend lines {*}[fixture]
@@ -418,8 +409,6 @@ proc leakage_bench {} {
 # 0x0000 becomes 0xFFFF, then bit_out rises and returns low after rd falls.
 proc energy_bench {} {
     global words bits abits
-    upvar #0 waves waves
-    array unset waves
 
     set word 3
     set start 2.0
@@ -427,10 +416,7 @@ proc energy_bench {} {
     set read 5.0
     set tail 8.0
 
-    bus_init addr $abits 12
-    bus_init bit_in $bits 0
-    pin_init wr 0
-    pin_init rd 0
+    start_inputs 12 0
     set t_write $start
     set t_read [expr {$t_write + $pulse + 1.0}]
     set t_end [expr {$t_read + $read + $tail}]

@@ -46,7 +46,35 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-Results are filled in from the last CI run.
+The figures below come from the CI run of commit e499185 on 2026-12-24, a
+fresh clone through `.ci/run` on 8 cores, which took 1,075 s (18 minutes)
+of wall time and ended `SIGNOFF OPEN`. Every figure is from the schematic
+with estimated wire loads; none is from the model or an extracted layout
+yet. Each row's worst case over its corners is given.
+
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| read_access_full | at most 4.0 ns | 1.43 ns | ss, 1.08 V, -40 C | schematic | met |
+| read_access_low | at most 14 ns | 2.29 ns | ss, 0.95 V, -40 C | schematic | met |
+| write_time | at most 2.0 ns | 0.85 ns | ss, 1.08 V, -40 C | schematic | met |
+| hold_snm | at least 120 mV | 315 mV | ff, 0.95 V, mean - 3 sigma of 40 | schematic | met |
+| write_margin | at least 60 mV | 203 mV | sf, 0.95 V, mean - 3 sigma of 40 | schematic | met |
+| standby_leakage | at most 100 nA | 18.0 nA | tt, 1.0 V, 25 C | schematic | met |
+| cycle_energy | at most 4 pJ | 2.37 pJ | tt, 1.2 V | schematic | met |
+| standby_leakage_hot (stretch) | at most 1000 nA | 2559 nA | ff, 1.0 V, 105 C | schematic | missed, pending |
+| wwl_driver_optimum (stretch) | at most 1.05 | 1.0021 | tt | schematic | met |
+| function_typical | 0 wrong bits | 0 | tt | schematic | met |
+| function_corners | 0 wrong bits | 0 | tt, ss, ff, sf, fs | schematic | met |
+| model_agreement | at most 15 % | none | | model | pending, no model yet |
+| model_agreement_slow | at most 15 % | none | | model | pending, no model yet |
+| model_patterns | 0 wrong reads | none | | model | pending, no model yet |
+| column_area (reported) | none | none | | extracted | pending, no layout yet |
+
+The read bench also prints the read-off time, from rd falling to bit_out
+below 10 % of vdd: at most 1.98 ns at ss, 1.08 V (105 C) and 2.65 ns at
+ss, 0.95 V (-40 C) in the same run. A read of zeros started 1 ns after a read of ones is
+among the read bench's cases and stays inside the access figures above.
+Open items and their reasons are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -60,6 +88,13 @@ failed is listed in `signoff/pending`.
 make sim     # writes and reads the checkerboard at typical, prints function.errors
 make test    # what CI runs: Tcl tests, rebuilt views, signoff run, pending list
 ```
+
+`make sim` takes about 13 minutes on one core, because the function bench
+simulates all 3,448 transistors of the macro through 48 writes and 48
+reads. `make test`
+prints `N passed, N failed` for the Tcl tests, then the sign-off's report,
+then the pending list. On 8 cores it takes about 18 minutes, and on 2 cores
+expect about three times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`,
 `make benches` (regenerate the top level and the whole-macro decks),

@@ -7,7 +7,7 @@ The scalable inverters of the macro are sized by logical effort from measured ca
 ```
 tclsh sizing/gen_sizes.tcl -out ip/sizes.spi
 tclsh sizing/gen_sizes.tcl -out build/sizes/sizes.spi
-tclsh tests/sizing/all.tcl
+tclsh tests/all.tcl
 ```
 
 The generator runs the deck in `build/sizes/caps` (change it with `-run FOLDER`) and needs `PDK_ROOT`. You can size from an earlier ngspice log with `-caps FILE`. The output is repeatable byte for byte, because widths are rounded to a 5 nm grid and printed in a fixed format. A missing, failed or unparsable measurement stops the generator with a non-zero exit. The run takes about 5 s.
