@@ -10,11 +10,6 @@ figures come from the block benches under benches/blocks/ on the schematic.
   bit_out at 50 %) was 0.55 ns at tt in benches/blocks/column_read.sp. The
   read PMOS was widened to 0.6 um and the gate PMOS to 0.45 um, which gave
   0.42 ns.
-- **Write margin against hold margin.** A pull-up of 0.15/0.13 um gave a
-  nominal write margin of 179 mV at sf, 0.95 V, -40 C in benches/margins.sp.
-  A length sweep (0.13 to 1.0 um) traded it against hold SNM at fs, 105 C,
-  and 0.3 um, the knee, gave 254 mV and 354 mV. A wider pull-down lowered
-  both margins and was dropped.
 
 ## Periphery
 
