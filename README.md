@@ -46,9 +46,10 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit e499185 on 2026-12-24, a
-fresh clone through `.ci/run` on 8 cores, which took 1,075 s (18 minutes)
-of wall time and ended `SIGNOFF OPEN`. Every figure is from the schematic
+The figures below come from the CI run of commit 62c2f40 on 2026-12-24, a
+fresh clone through `.ci/run` on 8 cores, which took 1,304 s (22 minutes)
+of wall time and ended `SIGNOFF OPEN`. The run of commit e499185 before it
+gave the same figures in 1,075 s. Every figure is from the schematic
 with estimated wire loads; none is from the model or an extracted layout
 yet. Each row's worst case over its corners is given.
 
@@ -93,7 +94,7 @@ make test    # what CI runs: Tcl tests, rebuilt views, signoff run, pending list
 simulates all 3,448 transistors of the macro through 48 writes and 48
 reads. `make test`
 prints `N passed, N failed` for the Tcl tests, then the sign-off's report,
-then the pending list. On 8 cores it takes about 18 minutes, and on 2 cores
+then the pending list. On 8 cores it takes 18 to 22 minutes, and on 2 cores
 expect about three times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`,
