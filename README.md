@@ -46,10 +46,10 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit 62c2f40 on 2026-12-24, a
-fresh clone through `.ci/run` on 8 cores, which took 1,304 s (22 minutes)
-of wall time and ended `SIGNOFF OPEN`. The run of commit e499185 before it
-gave the same figures in 1,075 s. Every figure is from the schematic
+The figures below come from the CI run of commit 337a02e on 2026-12-24, a
+fresh clone through `.ci/run` on 8 cores, which took 1,243 s (21 minutes)
+of wall time and ended `SIGNOFF OPEN`. The runs of commits e499185 and
+62c2f40 before it gave the same figures in 1,075 s and 1,304 s. Every figure is from the schematic
 with estimated wire loads; none is from the model or an extracted layout
 yet. Each row's worst case over its corners is given.
 
