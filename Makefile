@@ -12,7 +12,7 @@ sizes:
 	$(TCLSH) sizing/gen_sizes.tcl -out ip/sizes.spi
 
 netlist:
-	$(TCLSH) ip/gen/sram16x16.tcl ip/sram16x16.spi
+	$(TCLSH) ip/gen/sram16x16.tcl ip
 
 benches:
 	$(TCLSH) benches/gen/benches.tcl benches
@@ -23,7 +23,7 @@ generated: sizes netlist benches
 rebuilt:
 	mkdir -p build/sizes build/gen/benches
 	$(TCLSH) sizing/gen_sizes.tcl -out build/sizes/sizes.spi
-	$(TCLSH) ip/gen/sram16x16.tcl build/gen/sram16x16.spi
+	$(TCLSH) ip/gen/sram16x16.tcl build/gen
 	$(TCLSH) benches/gen/benches.tcl build/gen/benches
 
 tests:
