@@ -3,7 +3,7 @@
 TCLSH ?= tclsh
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all sizes netlist benches generated rebuilt tests test sim signoff sweep clean
+.PHONY: all sizes netlist benches generated rebuilt tests test sim signoff sweep rules plots clean
 
 all: generated
 
@@ -43,6 +43,15 @@ signoff: rebuilt
 
 sweep:
 	signoff sim $(CONFIG) sweep --corner tt
+
+# the project's own LU.b and wide-metal spacing check, and the layout plot
+COLUMN_GDS ?= build/layout/column.gds
+
+rules:
+	$(TCLSH) layout/rules.tcl $(COLUMN_GDS) column
+
+plots:
+	$(TCLSH) layout/plot.tcl $(COLUMN_GDS) column doc/column.png
 
 clean:
 	rm -rf build
