@@ -20,7 +20,7 @@ test reference-transforms {reflection before rotation, magnification and arrays}
         {10 20 12 21} {29 20 30 22} {50 19 52 20} {70 20 71 22} {90 18 91 20}
         {110 20 114 22}
         {130 20 132 21} {135 20 137 21} {130 24 132 25} {135 24 137 25} {130 28 132 29} {135 28 137 29}
-        {200 18 201 20}
+        {200 18 201 20} {159 20 160 22} {159 25 160 27}
     }]
     expr {$found eq $expected ? "match" : "found $found"}
 } -result match
@@ -31,6 +31,7 @@ test reference-labels {labels follow their cell's placement} -body {
     set expected [dbu_boxes {
         {12 21} {29 22} {52 19} {71 22} {91 18} {114 22}
         {132 21} {137 21} {132 25} {137 25} {132 29} {137 29} {200 18}
+        {159 22} {159 27}
     }]
     list [lsort -unique [lmap label [dict get $flat labels] {lrange $label 0 1}]] \
         [expr {$found eq $expected ? "match" : "found $found"}]

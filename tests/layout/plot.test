@@ -17,13 +17,13 @@ puts "writing test layouts in $layout_temp"
 
 # 216 pixels across 4 um with a margin of 8 gives 50 pixels per um; the
 # point (x, y) in um is at column 8 + 50 x and row 8 + 50 (4 - y)
-test plot-colours {layers blend in their order and y points up} -body {
+test plot-colours {layers blend in their order, y points up and edges are outlined} -body {
     set flat [gds::load_cell [case_gds plot_layers] top]
     lassign [plot::ppm $flat 216] data width height
     list $width $height \
         [pixel $data 33 33] [pixel $data 183 33] [pixel $data 108 183] \
-        [pixel $data 33 183] [pixel $data 108 108] [pixel $data 183 108] [pixel $data 8 33]
-} -result {216 216 {173 189 243} {225 190 236} {184 99 78} {137 208 148} {226 115 115} {255 255 255} {30 54 135}}
+        [pixel $data 33 183] [pixel $data 108 108] [pixel $data 183 108] [pixel $data 8 33] [pixel $data 33 8]
+} -result {216 216 {173 189 243} {225 190 236} {184 99 78} {137 208 148} {226 115 115} {255 255 255} {30 54 135} {30 54 135}}
 
 test plot-png {the script writes a PNG} -body {
     set output [file join $layout_temp plot.png]
