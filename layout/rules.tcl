@@ -78,13 +78,36 @@ proc rules::point_distance {x y rect} {
     expr {hypot($dx, $dy)}
 }
 
+# Bound a cell: {bound lower}, where bound is the smallest, over ties, of
+# the largest corner distance, and lower is the largest distance from a
+# corner to its nearest tie. The farthest point of the cell lies between.
+proc rules::cell_bound {x1 y1 x2 y2 ties} {
+    set corners [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2]
+    set nearest {Inf Inf Inf Inf}
+    set bound Inf
+    foreach tie $ties {
+        set far 0
+        set index 0
+        foreach {x y} $corners {
+            set distance [point_distance $x $y $tie]
+            set far [expr {max($far, $distance)}]
+            if {$distance < [lindex $nearest $index]} {
+                lset nearest $index $distance
+            }
+            incr index
+        }
+        set bound [expr {min($bound, $far)}]
+    }
+    list $bound [tcl::mathfunc::max {*}$nearest]
+}
+
 # Find how far the farthest point of a region lies from its nearest tie.
-# Cells are halved until the bound over a cell (the smallest, over ties, of
-# its largest corner distance) is within the resolution of the best corner
-# found, or shows the cell within the limit. Cells that straddle the limit
-# are split down to a thousandth of the resolution, so a ridge midway
-# between two ties that lies exactly at the limit can exhaust the cell
-# budget, which is an error. Returns {farthest cells}.
+# Cells are halved until their bound is within the resolution of the best
+# corner found, or shows them within the limit. Each cell is halved across
+# the direction that lowers the bound more, so a ridge midway between two
+# ties is followed with thin strips. Cells that straddle the limit are
+# split until their bound is within a thousandth of the resolution of the
+# best found. Returns {farthest cells}.
 proc rules::farthest {rects ties limit tolerance floor budgetVar} {
     upvar 1 $budgetVar budget
     if {![llength $ties]} {
@@ -111,63 +134,58 @@ proc rules::farthest {rects ties limit tolerance floor budgetVar} {
         }
     }
 
-    # start from the farthest corner
+    # bound every rectangle of the region, then split the open cells
     set best 0
+    set stack {}
     foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
-            set closest Inf
-            foreach tie $near {
-                set closest [expr {min($closest, [point_distance $x $y $tie])}]
-            }
-            set best [expr {max($best, $closest)}]
-        }
+        lassign [cell_bound {*}$rect $near] bound lower
+        set best [expr {max($best, $lower)}]
+        lappend stack [concat $rect $bound]
     }
-
-    set cells 0
-    set stack $rects
+    set cells [llength $stack]
     while {[llength $stack]} {
-        set cell [lindex $stack end]
+        lassign [lindex $stack end] x1 y1 x2 y2 bound
         set stack [lrange $stack 0 end-1]
-        incr cells
-        if {[incr budget -1] < 0} {
-            error "LU.b search did not settle within its cell budget"
-        }
-        lassign $cell x1 y1 x2 y2
-        set bound Inf
-        set corners [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2]
-        foreach {x y} $corners {
-            set nearest($x,$y) Inf
-        }
-        foreach tie $near {
-            set far 0
-            foreach {x y} $corners {
-                set distance [point_distance $x $y $tie]
-                set far [expr {max($far, $distance)}]
-                if {$distance < $nearest($x,$y)} {
-                    set nearest($x,$y) $distance
-                }
-            }
-            set bound [expr {min($bound, $far)}]
-        }
-        foreach {x y} $corners {
-            set best [expr {max($best, $nearest($x,$y))}]
-        }
-        array unset nearest
-
         if {$bound <= $best + $tolerance && ($bound <= $limit || $best > $limit)} {
             continue
         }
-        if {hypot($x2 - $x1, $y2 - $y1) < $floor} {
+        if {$bound <= $best + $floor} {
             continue
         }
-        if {$x2 - $x1 >= $y2 - $y1} {
-            set middle [expr {($x1 + $x2) / 2.0}]
-            lappend stack [list $x1 $y1 $middle $y2] [list $middle $y1 $x2 $y2]
-        } else {
-            set middle [expr {($y1 + $y2) / 2.0}]
-            lappend stack [list $x1 $y1 $x2 $middle] [list $x1 $middle $x2 $y2]
+
+        # try both halvings and keep the one with the lower worse half, then
+        # the lower other half; a split along a ridge lowers neither
+        set xm [expr {($x1 + $x2) / 2.0}]
+        set ym [expr {($y1 + $y2) / 2.0}]
+        set choices {}
+        foreach halves [list \
+                [list [list $x1 $y1 $xm $y2] [list $xm $y1 $x2 $y2]] \
+                [list [list $x1 $y1 $x2 $ym] [list $x1 $ym $x2 $y2]]] {
+            set bounds {}
+            set bounded {}
+            foreach half $halves {
+                lassign [cell_bound {*}$half $near] half_bound lower
+                set best [expr {max($best, $lower)}]
+                lappend bounds $half_bound
+                lappend bounded [concat $half $half_bound]
+            }
+            lappend choices [list [tcl::mathfunc::max {*}$bounds] [tcl::mathfunc::min {*}$bounds] $bounded]
         }
+        incr cells 4
+        if {[incr budget -4] < 0} {
+            error "LU.b search did not settle within its cell budget"
+        }
+        lassign $choices across along
+        lassign $across across_worse across_other
+        lassign $along along_worse along_other
+        if {$across_worse != $along_worse} {
+            set pick [expr {$across_worse < $along_worse ? $across : $along}]
+        } elseif {$across_other != $along_other} {
+            set pick [expr {$across_other < $along_other ? $across : $along}]
+        } else {
+            set pick [expr {$x2 - $x1 >= $y2 - $y1 ? $across : $along}]
+        }
+        lappend stack {*}[lindex $pick 2]
     }
     list $best $cells
 }

@@ -34,6 +34,14 @@ test lu-b-between-ties {the farthest point lies inside the N+ area, midway betwe
     check_case lu_b_between_ties lu_b.violations lu_b.worst_um
 } -result {0 0 19.500}
 
+test lu-b-ridge-at-limit {a ridge midway between two ties exactly at 20 um passes} -body {
+    check_case lu_b_ridge_at_limit lu_b.violations lu_b.worst_um
+} -result {0 0 20.000}
+
+test lu-b-oblique {the farthest point lies on an edge where two tie corners are equally far} -body {
+    check_case lu_b_oblique lu_b.violations lu_b.worst_um
+} -result {1 1 22.242}
+
 test lu-b-wells {N+ in NWell is skipped and P+ in NWell is no tie} -body {
     check_case lu_b_wells lu_b.violations lu_b.worst_um
 } -result {1 1 24.000}
