@@ -51,7 +51,7 @@ rules:
 	$(TCLSH) layout/rules.tcl $(COLUMN_GDS) column
 
 plots:
-	$(TCLSH) layout/plot.tcl $(COLUMN_GDS) column doc/column.png
+	$(TCLSH) layout/plot.tcl $(COLUMN_GDS) column doc/column.png -turn
 
 clean:
 	rm -rf build

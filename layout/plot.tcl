@@ -26,9 +26,10 @@ proc plot::progress {text} {
     flush stdout
 }
 
-# Paint a flattened cell into PPM bytes, width pixels across. Every layer
-# is blended over the ones below it and outlined in a darker shade.
-proc plot::ppm {flat width} {
+# Paint a flattened cell into PPM bytes, size pixels along its longer
+# side, turned a quarter clockwise if asked. Every layer is blended over the
+# ones below it and outlined in a darker shade.
+proc plot::ppm {flat size {turn 0}} {
     variable layers
     variable background
     variable margin
@@ -44,6 +45,12 @@ proc plot::ppm {flat width} {
                 lappend rects {*}[region::from_outline $outline]
             }
         }
+        if {$turn} {
+            set rects [lmap rect $rects {
+                lassign $rect x1 y1 x2 y2
+                list $y1 [expr {-$x2}] $y2 [expr {-$x1}]
+            }]
+        }
         set rects [region::normalize $rects]
         lappend regions $rects
         lappend all {*}$rects
@@ -52,7 +59,8 @@ proc plot::ppm {flat width} {
         error "plot: no shapes on the plotted layers"
     }
     lassign [region::bbox $all] xmin ymin xmax ymax
-    set scale [expr {double($width - 2 * $margin) / ($xmax - $xmin)}]
+    set scale [expr {double($size - 2 * $margin) / max($xmax - $xmin, $ymax - $ymin)}]
+    set width [expr {int(ceil(($xmax - $xmin) * $scale)) + 2 * $margin}]
     set height [expr {int(ceil(($ymax - $ymin) * $scale)) + 2 * $margin}]
 
     # turn fills and outlines into pixel spans {row1 row2 col1 col2 bit}
@@ -185,14 +193,14 @@ proc plot::colour {mask} {
 }
 
 # Plot a cell of a GDS file into a PNG through pnmtopng.
-proc plot::png {path top output width} {
+proc plot::png {path top output size turn} {
     if {[auto_execok pnmtopng] eq ""} {
         error "plot: pnmtopng not found (apt package netpbm)"
     }
     progress "reading $path"
     set flat [gds::load_cell $path $top]
-    progress "painting $top at $width pixels across"
-    lassign [ppm $flat $width] data width height
+    progress "painting $top at $size pixels along its longer side"
+    lassign [ppm $flat $size $turn] data width height
     set ppm [file rootname $output].ppm
     set channel [open $ppm wb]
     puts -nonewline $channel $data
@@ -205,16 +213,21 @@ proc plot::png {path top output width} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set width 1600
-    if {[llength $argv] == 5 && [lindex $argv 3] eq "-width"} {
-        set width [lindex $argv 4]
-        set argv [lrange $argv 0 2]
+    set size 1600
+    set turn 0
+    set names {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        switch -- [lindex $argv $i] {
+            -size {set size [lindex $argv [incr i]]}
+            -turn {set turn 1}
+            default {lappend names [lindex $argv $i]}
+        }
     }
-    if {[llength $argv] != 3 || ![string is integer -strict $width] || $width < 32} {
-        puts stderr "usage: plot.tcl GDS TOPCELL PNG ?-width PIXELS?"
+    if {[llength $names] != 3 || ![string is integer -strict $size] || $size < 32} {
+        puts stderr "usage: plot.tcl GDS TOPCELL PNG ?-size PIXELS? ?-turn?"
         exit 2
     }
-    if {[catch {plot::png {*}$argv $width} message]} {
+    if {[catch {plot::png {*}$names $size $turn} message]} {
         puts stderr "plot: $message"
         exit 2
     }

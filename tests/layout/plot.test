@@ -25,9 +25,15 @@ test plot-colours {layers blend in their order, y points up and edges are outlin
         [pixel $data 33 183] [pixel $data 108 108] [pixel $data 183 108] [pixel $data 8 33] [pixel $data 33 8]
 } -result {216 216 {173 189 243} {225 190 236} {184 99 78} {137 208 148} {226 115 115} {255 255 255} {30 54 135} {30 54 135}}
 
+test plot-turned {a quarter turn clockwise moves the top left to the top right} -body {
+    set flat [gds::load_cell [case_gds plot_layers] top]
+    lassign [plot::ppm $flat 216 1] data width height
+    list $width $height [pixel $data 183 33] [pixel $data 33 33] [pixel $data 183 183]
+} -result {216 216 {173 189 243} {137 208 148} {225 190 236}}
+
 test plot-png {the script writes a PNG} -body {
     set output [file join $layout_temp plot.png]
-    exec [info nameofexecutable] [file join $layout_root layout plot.tcl] [case_gds plot_layers] top $output -width 100
+    exec [info nameofexecutable] [file join $layout_root layout plot.tcl] [case_gds plot_layers] top $output -size 100
     set channel [open $output rb]
     set head [read $channel 8]
     close $channel
