@@ -3,6 +3,7 @@
 
 set out_dir [expr {$argc > 0 ? [lindex $argv 0] : "benches"}]
 source [file join [file dirname [info script]] measure.tcl]
+set ip_dir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] ip]
 set words 16
 set bits 16
 set abits 4
@@ -470,13 +471,87 @@ proc write_bench {} {
     write_deck write $lines
 }
 
+# Gate loads that a block's devices put on one of its ports, as kit devices
+# of the summed width with their channel on the rail that inverts it, for
+# count copies of the block. Own subcircuits are followed down.
+proc block_devices {} {
+    global ip_dir
+    set blocks {}
+    foreach path [glob -directory $ip_dir *.spi] {
+        set channel [open $path r]
+        set current ""
+        foreach line [split [read $channel] \n] {
+            set line [string trim [regsub {\s\$\s.*$} $line ""]]
+            set words [regexp -all -inline {\S+} $line]
+            switch -glob -- [string tolower [lindex $words 0]] {
+                .subckt { set current [lindex $words 1]; dict set blocks $current ports [lrange $words 2 end]; dict set blocks $current lines {} }
+                .ends* { set current "" }
+                x* { if {$current ne ""} { dict with blocks $current { lappend lines $words } } }
+            }
+        }
+        close $channel
+    }
+    return $blocks
+}
+
+proc gate_widths {blocks block net} {
+    set found {}
+    foreach words [dict get $blocks $block lines] {
+        set nodes {}
+        set model ""
+        set values {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+                dict set values $key $value
+            } elseif {$model eq "" || ![dict size $values]} {
+                if {$model ne ""} { lappend nodes $model }
+                set model $word
+            }
+        }
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            if {[lindex $nodes 1] ne $net} { continue }
+            foreach key {w l} {
+                if {![regexp {^([0-9.]+)u$} [dict get $values $key] -> $key]} {
+                    error "gate load: $block [lindex $words 0] has no plain $key"
+                }
+            }
+            lappend found [list $model $w $l]
+        } elseif {[dict exists $blocks $model]} {
+            foreach port [dict get $blocks $model ports] node $nodes {
+                if {$node eq $net} { lappend found {*}[gate_widths $blocks $model $port] }
+            }
+        }
+    }
+    return $found
+}
+
+proc gate_load {block port count prefix {ground vss}} {
+    set total {}
+    foreach device [gate_widths [block_devices] $block $port] {
+        lassign $device model w l
+        set key [list $model $l]
+        set sum [expr {[dict exists $total $key] ? [dict get $total $key] : 0}]
+        dict set total $key [expr {$sum + $w * $count}]
+    }
+    if {![dict size $total]} { error "gate load: no gate of $block on $port" }
+    set lines {}
+    set index 0
+    dict for {key w} $total {
+        lassign $key model l
+        set rail [expr {$model eq "sg13_lv_nmos" ? $ground : "vdd"}]
+        lappend lines [format "xg_%s%d %s %s %s %s %s w=%.2fu l=%su" $prefix $index $rail $port $rail $rail $model $w $l]
+        incr index
+    }
+    return $lines
+}
+
 # ---------------------------------------------------------------- one-hot
 # The address buffers and row decoders alone, with row and rd_n loads of
 # kit devices. Each address is set 1 ns before wr and rd rise together, and
 # every line of every row is compared with mid-rail while the strobes are
 # high and falling.
 proc onehot_bench {} {
-    global words abits
+    global words bits abits
 
     set setup 1.0
     set pulse 2.0
@@ -496,14 +571,12 @@ proc onehot_bench {} {
 
     set rows [concat [seq wwl $words] [seq rwl $words] [seq rwl_b $words]]
     set lines [header "sram16x16 decoder one-hot bench" {sizes rowdec addr_buf strobe_buf decoder}]
-    lappend lines "* loads of one row: 16 columns of gates and wire at 0.15 fF/um over 16 x 4.0 um"
+    lappend lines "* loads of one row: the gates of 16 cells, and wire at 0.15 fF/um over 16 x 4.0 um"
     lappend lines ".subckt row_load wwl rwl rwl_b vdd vss"
-    lappend lines "xaccess vss wwl vss vss sg13_lv_nmos w=9.6u l=0.13u"
-    lappend lines "xpass_n vss rwl vss vss sg13_lv_nmos w=4.8u l=0.13u"
-    lappend lines "xpass_p vdd rwl_b vdd vdd sg13_lv_pmos w=7.2u l=0.13u"
-    lappend lines "cwwl wwl vss 9.6f"
-    lappend lines "crwl rwl vss 9.6f"
-    lappend lines "crwl_b rwl_b vss 9.6f"
+    foreach port {wwl rwl rwl_b} {
+        lappend lines {*}[gate_load bitcell $port $words $port]
+        lappend lines "cw_$port $port vss 9.6f"
+    }
     lappend lines ".ends row_load"
     lappend lines ""
     lappend lines "* supplies"
@@ -519,8 +592,7 @@ proc onehot_bench {} {
     lappend lines "* strobe buffers and the 16 read buffers' keeper gates on rd_n"
     lappend lines "xsrd rd rd_i rd_n vdd 0 strobe_buf wn1=\{rd_n_wn\} wp1=\{rd_n_wp\} wn2=\{rd_i_wn\} wp2=\{rd_i_wp\}"
     lappend lines "xswr wr wr_i wr_n vdd 0 strobe_buf wn1=\{wr_n_wn\} wp1=\{wr_n_wp\} wn2=\{wr_i_wn\} wp2=\{wr_i_wp\}"
-    lappend lines "xkeep_p vdd rd_n vdd vdd sg13_lv_pmos w=2.4u l=0.5u"
-    lappend lines "xkeep_n 0 rd_n 0 0 sg13_lv_nmos w=2.4u l=1.0u"
+    lappend lines {*}[gate_load read_buf rd_n $bits rd_n 0]
     lappend lines "crd_n rd_n 0 11.1f"
     lappend lines ""
     lappend lines "* decoder and its rows"
