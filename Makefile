@@ -1,9 +1,12 @@
 # sram16x16
 
 TCLSH ?= tclsh
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sram16x16.toml
+CONFIGS := $(CONFIG) signoff/column.toml
 
-.PHONY: all sizes netlist benches generated rebuilt tests test sim signoff sweep clean
+.PHONY: all sizes netlist benches generated rebuilt layout tests test sim signoff sweep clean
 
 all: generated
 
@@ -26,20 +29,25 @@ rebuilt:
 	$(TCLSH) ip/gen/sram16x16.tcl build/gen/sram16x16.spi
 	$(TCLSH) benches/gen/benches.tcl build/gen/benches
 
+# draw the column into build/layout; Magic ends well even when the script fails, so check its GDS
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl </dev/null
+	test -s build/layout/column.gds
+
 tests:
 	$(TCLSH) tests/all.tcl
 
 # what CI runs
-test: tests rebuilt
-	status=0; signoff run $(CONFIG) || status=$$?; \
+test: tests rebuilt layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # checkerboard written and read at typical
 sim:
 	signoff sim $(CONFIG) function --corner tt
 
-signoff: rebuilt
-	signoff run $(CONFIG)
+signoff: rebuilt layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 sweep:
 	signoff sim $(CONFIG) sweep --corner tt
