@@ -13,7 +13,7 @@ xsel_n_p3 sel_n a3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ unit pull-up, deselect
 
 * row select
 xsel_n sel sel_n vss vss sg13_lv_nmos w={dec_sel_wn} l=0.13u $ logical-effort size
-xsel_p sel sel_n vdd vdd sg13_lv_pmos w={dec_sel_wp} l=0.13u $ logical-effort size
+xsel_p sel sel_n vdd vdd sg13_lv_pmos w={dec_sel_wp} l=0.2u $ off in 15 rows while idle, long for a third of the leakage
 
 * write gate
 xwrite_n_nw write_n wr_i wstack vss sg13_lv_nmos w=0.9u l=0.13u $ two-high stack, three units for fan-out to the word-line driver
@@ -35,9 +35,10 @@ xread_n_ps read_n sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ turns the word line 
 xrwl_n rwl read_n vss vss sg13_lv_nmos w={dec_rwl_wn} l=0.13u $ logical-effort size
 xrwl_p rwl read_n vdd vdd sg13_lv_pmos w={dec_rwl_wp} l=0.2u $ off while idle, long for a third of the leakage
 
-* complement read word line
-xrwl_b_n1 rwl_b rwl bstack vss sg13_lv_nmos w={2*dec_rwlb_wn} l=0.13u $ off while idle, stacked at twice the width for a quarter of the leakage
-xrwl_b_n0 bstack rwl vss vss sg13_lv_nmos w={2*dec_rwlb_wn} l=0.13u $ off while idle, stacked at twice the width for a quarter of the leakage
-xrwl_b_p rwl_b rwl vdd vdd sg13_lv_pmos w={dec_rwlb_wp} l=0.13u $ logical-effort size
+* complement read word line, gated in parallel with rwl so the gate's PMOS half opens first
+xrwl_b_nr rwl_b rd_i bstack vss sg13_lv_nmos w={dec_rwlb_wn} l=0.13u $ logical-effort size; stacked with sel, off while idle
+xrwl_b_ns bstack sel vss vss sg13_lv_nmos w={dec_rwlb_wn} l=0.13u $ logical-effort size; stacked with rd_i, off while idle
+xrwl_b_pr rwl_b rd_i vdd vdd sg13_lv_pmos w={dec_rwlb_wp} l=0.13u $ logical-effort size; on while idle
+xrwl_b_ps rwl_b sel vdd vdd sg13_lv_pmos w={dec_rwlb_wp} l=0.13u $ logical-effort size
 
 .ends rowdec

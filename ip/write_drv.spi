@@ -26,15 +26,21 @@ xdelay4_p1 delay4 delay3 pstack4 vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twic
 xdelay4_p0 pstack4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twice the NMOS for equal edges
 
 * true data predriver
-xdata_n_n data_n delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ unit, drives only the wbl driver
-xdata_n_p data_n delay4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ unit, drives only the wbl driver
+xdata_n_n data_n delay4 vss vss sg13_lv_nmos w={wdrv_data_wn} l=0.13u $ logical-effort size
+xdata_n_p data_n delay4 vdd vdd sg13_lv_pmos w={wdrv_data_wp} l=0.2u $ long for a third of the idle leakage
 
 * true bit line
 xwbl_n wbl data_n vss vss sg13_lv_nmos w={wdrv_wbl_wn} l=0.13u $ logical-effort size
 xwbl_p wbl data_n vdd vdd sg13_lv_pmos w={wdrv_wbl_wp} l=0.2u $ long for a third of the idle leakage
 
+* complement predrivers
+xcomp_n_n comp_n delay4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, so the last delay stage stays near a stage effort of 4
+xcomp_n_p comp_n delay4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u $ minimum, long for a third of the idle leakage
+xcomp_n comp comp_n vss vss sg13_lv_nmos w={wdrv_comp_wn} l=0.13u $ logical-effort size
+xcomp_p comp comp_n vdd vdd sg13_lv_pmos w={wdrv_comp_wp} l=0.2u $ long for a third of the idle leakage
+
 * complement bit line
-xwbl_b_n wbl_b delay4 vss vss sg13_lv_nmos w={wdrv_wblb_wn} l=0.13u $ logical-effort size
-xwbl_b_p wbl_b delay4 vdd vdd sg13_lv_pmos w={wdrv_wblb_wp} l=0.2u $ long for a third of the idle leakage
+xwbl_b_n wbl_b comp vss vss sg13_lv_nmos w={wdrv_wblb_wn} l=0.13u $ logical-effort size
+xwbl_b_p wbl_b comp vdd vdd sg13_lv_pmos w={wdrv_wblb_wp} l=0.2u $ long for a third of the idle leakage
 
 .ends write_drv

@@ -1,10 +1,11 @@
 * sram16x16 input and load capacitances
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
-.include ../ip/bit_half.spi
-.include ../ip/bitcell.spi
-.include ../ip/rowdec.spi
-.include ../ip/read_buf.spi
+
+* Block netlists, and the sizes of the fixed devices that the gate forms below
+* copy (trip_n_w, keep_l and so on). sizing/gen_sizes.tcl reads those sizes
+* from the block files and writes this file beside the run.
+.include blocks.spi
 
 .param vdd=1.2
 .temp 25
@@ -12,9 +13,10 @@
 
 * Stand-in driver sizes for the blocks measured at their pins. A full-swing
 * pin charge does not depend on them, and taking them from ip/sizes.spi would
-* feed the generator's output back into its input.
+* feed the generator's output back into its input. The rwl_b gate stands in
+* at unit drive, the size that the nand2_unit form below has.
 .param dec_sel_wn=0.3u dec_sel_wp=0.45u dec_wwl_wn=0.3u dec_wwl_wp=0.45u
-.param dec_rwl_wn=0.3u dec_rwl_wp=0.45u dec_rwlb_wn=0.3u dec_rwlb_wp=0.45u
+.param dec_rwl_wn=0.3u dec_rwl_wp=0.45u dec_rwlb_wn=0.6u dec_rwlb_wp=0.45u
 .param col_out_wn=0.3u col_out_wp=0.45u
 
 * slope loads
@@ -47,20 +49,33 @@ xpc y c vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xpd y d vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 .ends nand4
 
-* rwl_b driver form at unit drive: two stacked NMOS of twice the width
-.subckt stack y a vdd vss
-xn1 y a mid vss sg13_lv_nmos w=0.6u l=0.13u
-xn0 mid a vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-.ends stack
+* rwl_b gate at unit drive, rd_i on pin a and sel on pin b
+.subckt nand2_unit y a b vdd vss
+xna y a mid vss sg13_lv_nmos w=0.6u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+.ends nand2_unit
 
-* write driver delay stage
+* last delay stage of the write driver
 .subckt delay y a vdd vss
-xn1 y a nmid vss sg13_lv_nmos w=0.15u l=0.13u
-xn0 nmid a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xp1 y a pmid vdd sg13_lv_pmos w=0.3u l=0.13u
-xp0 pmid a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn1 y a nmid vss sg13_lv_nmos w={delay_n1_w} l={delay_n1_l}
+xn0 nmid a vss vss sg13_lv_nmos w={delay_n0_w} l={delay_n0_l}
+xp1 y a pmid vdd sg13_lv_pmos w={delay_p1_w} l={delay_p1_l}
+xp0 pmid a vdd vdd sg13_lv_pmos w={delay_p0_w} l={delay_p0_l}
 .ends delay
+
+* first stage of the write driver's complement branch
+.subckt comp y a vdd vss
+xn y a vss vss sg13_lv_nmos w={comp_n_w} l={comp_n_l}
+xp y a vdd vdd sg13_lv_pmos w={comp_p_w} l={comp_p_l}
+.ends comp
+
+* trip inverter of the read buffer
+.subckt trip y a vdd vss
+xn y a vss vss sg13_lv_nmos w={trip_n_w} l={trip_n_l}
+xp y a vdd vdd sg13_lv_pmos w={trip_p_w} l={trip_p_l}
+.ends trip
 
 * unit inverter, fanout of four
 va_inv a_inv 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
@@ -103,22 +118,29 @@ va_nand4 a_nand4 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
 xnand4 y_nand4 a_nand4 vdd vdd vdd vdd 0 nand4
 xnand4_l y_nand4_l y_nand4 vdd 0 inv wn=1.2u wp=1.8u
 
-va_stack a_stack 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xstack y_stack a_stack vdd 0 stack
-xstack_l y_stack_l y_stack vdd 0 inv wn=1.2u wp=1.8u
+va_nand2u a_nand2u 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xnand2u y_nand2u a_nand2u vdd vdd 0 nand2_unit
+xnand2u_l y_nand2u_l y_nand2u vdd 0 inv wn=1.2u wp=1.8u
+
+va_nand2ub b_nand2ub 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xnand2ub y_nand2ub vdd b_nand2ub vdd 0 nand2_unit
+xnand2ub_l y_nand2ub_l y_nand2ub vdd 0 inv wn=1.2u wp=1.8u
 
 va_delay a_delay 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
 xdelay y_delay a_delay vdd 0 delay
 xdelay_l y_delay_l y_delay vdd 0 inv
 
-* read buffer trip inverter, widths as in its netlist
+va_comp a_comp 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xcomp y_comp a_comp vdd 0 comp
+xcomp_l y_comp_l y_comp vdd 0 inv
+
 va_trip a_trip 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xtrip y_trip a_trip vdd 0 inv wn=0.6u wp=1.2u
+xtrip y_trip a_trip vdd 0 trip
 xtrip_l y_trip_l y_trip vdd 0 inv wn=1.2u wp=1.8u
 
 * half-keeper gate of the read buffer, channel at vdd
 va_keep a_keep 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xkeep vdd a_keep vdd vdd sg13_lv_pmos w=0.15u l=1.0u
+xkeep vdd a_keep vdd vdd sg13_lv_pmos w={keep_w} l={keep_l}
 
 * bit cell word lines: q low with wbl low, so the access and read NMOS invert
 va_wwl wwl 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
@@ -172,17 +194,21 @@ xs_long_lo s_long_lo slope vdd 0 inv lp=0.2u
 cs_long_lo s_long_lo 0 {c_low}
 xs_long_hi s_long_hi slope vdd 0 inv lp=0.2u
 cs_long_hi s_long_hi 0 {c_high}
-xs_stack_lo s_stack_lo slope vdd 0 stack
-cs_stack_lo s_stack_lo 0 {c_low}
-xs_stack_hi s_stack_hi slope vdd 0 stack
-cs_stack_hi s_stack_hi 0 {c_high}
+xs_nand2u_lo s_nand2u_lo vdd slope vdd 0 nand2_unit
+cs_nand2u_lo s_nand2u_lo 0 {c_low}
+xs_nand2u_hi s_nand2u_hi vdd slope vdd 0 nand2_unit
+cs_nand2u_hi s_nand2u_hi 0 {c_high}
 xs_delay_lo s_delay_lo slope vdd 0 delay
 cs_delay_lo s_delay_lo 0 {c_low}
 xs_delay_hi s_delay_hi slope vdd 0 delay
 cs_delay_hi s_delay_hi 0 {c_high}
-xs_trip_lo s_trip_lo slope vdd 0 inv wn=0.6u wp=1.2u
+xs_comp_lo s_comp_lo slope vdd 0 comp
+cs_comp_lo s_comp_lo 0 {c_low}
+xs_comp_hi s_comp_hi slope vdd 0 comp
+cs_comp_hi s_comp_hi 0 {c_high}
+xs_trip_lo s_trip_lo slope vdd 0 trip
 cs_trip_lo s_trip_lo 0 {c_low}
-xs_trip_hi s_trip_hi slope vdd 0 inv wn=0.6u wp=1.2u
+xs_trip_hi s_trip_hi slope vdd 0 trip
 cs_trip_hi s_trip_hi 0 {c_high}
 
 .tran 5p 9n
@@ -214,12 +240,18 @@ cs_trip_hi s_trip_hi 0 {c_high}
 .meas tran q_nand4_r integ i(va_nand4) from=0.5n to=4.5n
 .meas tran q_nand4_f integ i(va_nand4) from=4.5n to=8.5n
 .meas tran c_nand4 param='(q_nand4_f - q_nand4_r) / (2 * vdd) * 1e15'
-.meas tran q_stack_r integ i(va_stack) from=0.5n to=4.5n
-.meas tran q_stack_f integ i(va_stack) from=4.5n to=8.5n
-.meas tran c_stack param='(q_stack_f - q_stack_r) / (2 * vdd) * 1e15'
+.meas tran q_nand2u_r integ i(va_nand2u) from=0.5n to=4.5n
+.meas tran q_nand2u_f integ i(va_nand2u) from=4.5n to=8.5n
+.meas tran c_nand2u param='(q_nand2u_f - q_nand2u_r) / (2 * vdd) * 1e15'
+.meas tran q_nand2ub_r integ i(va_nand2ub) from=0.5n to=4.5n
+.meas tran q_nand2ub_f integ i(va_nand2ub) from=4.5n to=8.5n
+.meas tran c_nand2u_b param='(q_nand2ub_f - q_nand2ub_r) / (2 * vdd) * 1e15'
 .meas tran q_delay_r integ i(va_delay) from=0.5n to=4.5n
 .meas tran q_delay_f integ i(va_delay) from=4.5n to=8.5n
 .meas tran c_delay param='(q_delay_f - q_delay_r) / (2 * vdd) * 1e15'
+.meas tran q_comp_r integ i(va_comp) from=0.5n to=4.5n
+.meas tran q_comp_f integ i(va_comp) from=4.5n to=8.5n
+.meas tran c_comp param='(q_comp_f - q_comp_r) / (2 * vdd) * 1e15'
 .meas tran q_trip_r integ i(va_trip) from=0.5n to=4.5n
 .meas tran q_trip_f integ i(va_trip) from=4.5n to=8.5n
 .meas tran c_trip param='(q_trip_f - q_trip_r) / (2 * vdd) * 1e15'
@@ -263,11 +295,6 @@ cs_trip_hi s_trip_hi 0 {c_high}
 .meas tran t_inv_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_inv_hi) val='vdd/2' fall=1
 .meas tran t_inv_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_inv_hi) val='vdd/2' rise=1
 .meas tran s_inv param='(t_inv_hi_f + t_inv_hi_r - t_inv_lo_f - t_inv_lo_r) / (2 * (c_high - c_low)) * 1e-3'
-.meas tran t_long_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_long_lo) val='vdd/2' fall=1
-.meas tran t_long_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_long_lo) val='vdd/2' rise=1
-.meas tran t_long_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_long_hi) val='vdd/2' fall=1
-.meas tran t_long_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_long_hi) val='vdd/2' rise=1
-.meas tran s_long param='(t_long_hi_f + t_long_hi_r - t_long_lo_f - t_long_lo_r) / (2 * (c_high - c_low)) * 1e-3'
 .meas tran t_nand2_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand2_lo) val='vdd/2' fall=1
 .meas tran t_nand2_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_nand2_lo) val='vdd/2' rise=1
 .meas tran t_nand2_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand2_hi) val='vdd/2' fall=1
@@ -278,16 +305,26 @@ cs_trip_hi s_trip_hi 0 {c_high}
 .meas tran t_nand4_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand4_hi) val='vdd/2' fall=1
 .meas tran t_nand4_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_nand4_hi) val='vdd/2' rise=1
 .meas tran s_nand4 param='(t_nand4_hi_f + t_nand4_hi_r - t_nand4_lo_f - t_nand4_lo_r) / (2 * (c_high - c_low)) * 1e-3'
-.meas tran t_stack_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_stack_lo) val='vdd/2' fall=1
-.meas tran t_stack_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_stack_lo) val='vdd/2' rise=1
-.meas tran t_stack_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_stack_hi) val='vdd/2' fall=1
-.meas tran t_stack_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_stack_hi) val='vdd/2' rise=1
-.meas tran s_stack param='(t_stack_hi_f + t_stack_hi_r - t_stack_lo_f - t_stack_lo_r) / (2 * (c_high - c_low)) * 1e-3'
+.meas tran t_long_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_long_lo) val='vdd/2' fall=1
+.meas tran t_long_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_long_lo) val='vdd/2' rise=1
+.meas tran t_long_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_long_hi) val='vdd/2' fall=1
+.meas tran t_long_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_long_hi) val='vdd/2' rise=1
+.meas tran s_long param='(t_long_hi_f + t_long_hi_r - t_long_lo_f - t_long_lo_r) / (2 * (c_high - c_low)) * 1e-3'
+.meas tran t_nand2u_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand2u_lo) val='vdd/2' fall=1
+.meas tran t_nand2u_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_nand2u_lo) val='vdd/2' rise=1
+.meas tran t_nand2u_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand2u_hi) val='vdd/2' fall=1
+.meas tran t_nand2u_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_nand2u_hi) val='vdd/2' rise=1
+.meas tran s_nand2u param='(t_nand2u_hi_f + t_nand2u_hi_r - t_nand2u_lo_f - t_nand2u_lo_r) / (2 * (c_high - c_low)) * 1e-3'
 .meas tran t_delay_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_delay_lo) val='vdd/2' fall=1
 .meas tran t_delay_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_delay_lo) val='vdd/2' rise=1
 .meas tran t_delay_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_delay_hi) val='vdd/2' fall=1
 .meas tran t_delay_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_delay_hi) val='vdd/2' rise=1
 .meas tran s_delay param='(t_delay_hi_f + t_delay_hi_r - t_delay_lo_f - t_delay_lo_r) / (2 * (c_high - c_low)) * 1e-3'
+.meas tran t_comp_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_comp_lo) val='vdd/2' fall=1
+.meas tran t_comp_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_comp_lo) val='vdd/2' rise=1
+.meas tran t_comp_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_comp_hi) val='vdd/2' fall=1
+.meas tran t_comp_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_comp_hi) val='vdd/2' rise=1
+.meas tran s_comp param='(t_comp_hi_f + t_comp_hi_r - t_comp_lo_f - t_comp_lo_r) / (2 * (c_high - c_low)) * 1e-3'
 .meas tran t_trip_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_trip_lo) val='vdd/2' fall=1
 .meas tran t_trip_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_trip_lo) val='vdd/2' rise=1
 .meas tran t_trip_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_trip_hi) val='vdd/2' fall=1

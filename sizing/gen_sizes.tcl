@@ -11,10 +11,27 @@ namespace eval gen_sizes {
     # Measurements the sizing needs, in fF or, for s_*, ps/fF
     variable required {
         c_inv c_inv1 c_inv1_mid c_long c_skew4 c_nand2 c_nand2_b c_nand4
-        c_stack c_delay c_trip c_keep c_wwl c_rwl c_rwl_b c_wbl c_rbl
-        c_dec_a3 c_dec_a0 c_dec_wr_i c_dec_rd_i c_rd_n s_inv s_long
-        s_nand2 s_nand4 s_stack s_delay s_trip
+        c_nand2u c_nand2u_b c_delay c_comp c_trip c_keep c_wwl c_rwl c_rwl_b
+        c_wbl c_rbl c_dec_a3 c_dec_a0 c_dec_wr_i c_dec_rd_i c_rd_n s_inv
+        s_long s_nand2 s_nand4 s_nand2u s_delay s_comp s_trip
     }
+
+    # Fixed devices that the deck copies, as {deck name, block file, device}.
+    # The deck gets each one's w and l as NAME_w and NAME_l.
+    variable fixed_devices {
+        delay_n1 write_drv.spi xdelay4_n1
+        delay_n0 write_drv.spi xdelay4_n0
+        delay_p1 write_drv.spi xdelay4_p1
+        delay_p0 write_drv.spi xdelay4_p0
+        comp_n   write_drv.spi xcomp_n_n
+        comp_p   write_drv.spi xcomp_n_p
+        trip_n   read_buf.spi  xtrn
+        trip_p   read_buf.spi  xtrp
+        keep     read_buf.spi  xkpa
+    }
+
+    # blocks that the deck instantiates
+    variable deck_blocks {bit_half.spi bitcell.spi rowdec.spi read_buf.spi}
 
     # wire estimates, fF/um and um
     variable wire_cap 0.15
@@ -87,9 +104,68 @@ proc gen_sizes::read_caps {path} {
     return [parse_caps $text $path]
 }
 
+# Return {w l} in um of one device line of a block netlist. The sizes must be
+# plain numbers, because the deck copies a fixed device.
+proc gen_sizes::device_size {text device source} {
+    foreach line [split $text \n] {
+        set line [regsub {\s\$\s.*$} $line ""]
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne [string tolower $device]} {
+            continue
+        }
+        set size {}
+        foreach key {w l} {
+            set value ""
+            foreach word [lrange $words 1 end] {
+                if {[regexp -nocase "^$key=(.*)\$" $word -> value]} {
+                    break
+                }
+            }
+            if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)u$} $value -> number] || !($number > 0)} {
+                error "$source: device $device has no fixed $key in um (\"$value\")"
+            }
+            lappend size [expr {double($number)}]
+        }
+        return $size
+    }
+    error "$source: no device $device"
+}
+
+# Text of blocks.spi: the block includes and the fixed device sizes
+proc gen_sizes::blocks_text {ip_folder} {
+    variable fixed_devices
+    variable deck_blocks
+    set lines {}
+    foreach file $deck_blocks {
+        set path [file join $ip_folder $file]
+        if {![file isfile $path]} {
+            error "$path: no such block file"
+        }
+        lappend lines ".include [file normalize $path]"
+    }
+    set texts {}
+    foreach {name file device} $fixed_devices {
+        set path [file join $ip_folder $file]
+        if {![dict exists $texts $file]} {
+            if {![file isfile $path]} {
+                error "$path: no such block file"
+            }
+            set channel [open $path r]
+            dict set texts $file [read $channel]
+            close $channel
+        }
+        lassign [device_size [dict get $texts $file] $device $path] w l
+        lappend lines [format ".param %s_w=%gu %s_l=%gu" $name $w $name $l]
+    }
+    return [join $lines \n]\n
+}
+
 # Run the deck in its own folder and return the log's text
-proc gen_sizes::run_deck {folder} {
+proc gen_sizes::run_deck {folder {ip_folder ""}} {
     variable deck
+    if {$ip_folder eq ""} {
+        set ip_folder [file join $::project_root ip]
+    }
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so the kit's models cannot be found"
     }
@@ -98,8 +174,14 @@ proc gen_sizes::run_deck {folder} {
         error "$init: the kit's .spiceinit is missing"
     }
 
-    # copy the kit's init beside the run, single-threaded
+    # write the block includes and fixed sizes beside the run
+    set blocks [blocks_text $ip_folder]
     file mkdir $folder
+    set channel [open [file join $folder blocks.spi] w]
+    puts -nonewline $channel $blocks
+    close $channel
+
+    # copy the kit's init beside the run, single-threaded
     file copy -force $init [file join $folder .spiceinit]
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
@@ -124,8 +206,10 @@ proc gen_sizes::gate_table {caps} {
     dict with caps {}
 
     # Compare each gate copy with the decoder's own pin, so a resized
-    # row decoder cannot leave the deck's copies behind unnoticed.
-    foreach {copy pin} {c_nand2 c_dec_wr_i c_nand2 c_dec_rd_i c_nand4 c_dec_a3} {
+    # row decoder cannot leave the deck's copies behind unnoticed. The rd_i
+    # pin also carries the rwl_b gate, which stands in at unit drive.
+    set rd_i_copy [expr {$c_nand2 + $c_nand2u}]
+    foreach {copy pin} {c_nand2 c_dec_wr_i rd_i_copy c_dec_rd_i c_nand4 c_dec_a3} {
         set ratio [expr {[set $pin] / [set $copy]}]
         if {abs($ratio - 1.0) > $copy_tolerance} {
             error "$copy ([format %.3f [set $copy]] fF) differs from the row decoder's\
@@ -136,22 +220,26 @@ proc gen_sizes::gate_table {caps} {
     # g = (s C) / (s_inv C_inv), by delay slope against load
     # Macro pins are taken as driven by the kit's sg13g2_buf_2, as in every
     # testbench. Its output stage is two sg13g2_inv_1, so pin paths start there.
+    # The rwl_b gate is sized on the row select path, so its effort and
+    # capacitance are those of its sel pin.
     set reference [expr {$s_inv * $c_inv}]
     return [dict create \
         inv    [dict create g 1.0 c $c_inv] \
         long   [dict create g [expr {$s_long * $c_long / $reference}] c $c_long] \
         nand2  [dict create g [expr {$s_nand2 * $c_nand2 / $reference}] c $c_nand2] \
         nand4  [dict create g [expr {$s_nand4 * $c_nand4 / $reference}] c $c_nand4] \
-        stack  [dict create g [expr {$s_stack * $c_stack / $reference}] c $c_stack] \
+        nand2_unit [dict create g [expr {$s_nand2u * $c_nand2u_b / $reference}] c $c_nand2u_b] \
         delay  [dict create g [expr {$s_delay * $c_delay / $reference}] c $c_delay] \
+        comp   [dict create g [expr {$s_comp * $c_comp / $reference}] c $c_comp] \
         trip   [dict create g [expr {$s_trip * $c_trip / $reference}] c $c_trip] \
         skew   [dict create g [expr {$c_skew4 / (4.0 * $c_inv)}] c [expr {$c_skew4 / 4.0}]] \
         kit    [dict create g 1.0 c [expr {2.0 * $c_inv1}]] \
     ]
 }
 
-# Wire and gate loads of every line, fF
-proc gen_sizes::load_table {caps} {
+# Wire and gate loads of every line, fF. rwl_b_drive is the rwl_b gate's
+# drive in units of the nand2_unit form, which sets its share of rd_i.
+proc gen_sizes::load_table {caps rwl_b_drive} {
     variable wire_cap
     variable rows
     variable columns
@@ -166,10 +254,13 @@ proc gen_sizes::load_table {caps} {
     # address lines take the heavier nand4 pin
     set address_pin [expr {max($c_dec_a3, $c_dec_a0)}]
 
+    # the decoder's rd_i pin with the stand-in rwl_b gate swapped for the sized one
+    set rd_i_pin [expr {$c_dec_rd_i - $c_nand2u + $rwl_b_drive * $c_nand2u}]
+
     return [dict create \
         a      [expr {$rows / 2 * $address_pin + $column_wire}] \
         rd_n   [expr {$columns * $c_rd_n + $row_wire}] \
-        rd_i   [expr {$rows * $c_dec_rd_i + $column_wire}] \
+        rd_i   [expr {$rows * $rd_i_pin + $column_wire}] \
         wr_i   [expr {$rows * $c_dec_wr_i + $column_wire}] \
         sel    [expr {2 * $c_nand2_b}] \
         wwl    [expr {$columns * $c_wwl + $row_wire}] \
@@ -177,6 +268,7 @@ proc gen_sizes::load_table {caps} {
         rwl_b  [expr {$columns * $c_rwl_b + $row_wire}] \
         wbl    [expr {$rows * $c_wbl + $column_wire}] \
         tb     $c_keep \
+        comp_n $c_comp \
         bit_out $bit_out_load \
     ]
 }
@@ -185,19 +277,19 @@ proc gen_sizes::load_table {caps} {
 # fixed, each stage is {form off}, and driver names the stages that set a
 # width pair, with "-" for fixed ones. Form long follows the netlists, which
 # draw the PMOS of dec_wwl, dec_rwl, rd_i, wr_i and both bit-line drivers
-# 0.2 um long for leakage.
-proc gen_sizes::path_table {loads gates} {
+# 0.2 um long for leakage. The row select path runs on to rwl_b through the
+# rwl_b gate, whose sel pin it sizes.
+proc gen_sizes::path_table {loads} {
     dict with loads {}
-    set data_n [dict get $gates inv c]
     return [list \
         [list address kit [list {kit 0} [list inv $a] {inv 0}] $a {- abuf_an abuf_a}] \
         [list read_strobe kit [list {kit 0} [list inv $rd_n] {long 0}] $rd_i {- rd_n rd_i}] \
         [list write_strobe kit [list {kit 0} {inv 0} {skew 0}] $wr_i {- wr_n wr_i}] \
-        [list row_select nand4 [list {nand4 0} {inv 0}] $sel {- dec_sel}] \
+        [list row_select nand4 [list {nand4 0} [list long $sel] {nand2_unit 0}] $rwl_b {- dec_sel dec_rwlb}] \
         [list write_word nand2 [list {nand2 0} {long 0}] $wwl {- dec_wwl}] \
-        [list read_word nand2 [list {nand2 0} [list long $rwl] {stack 0}] $rwl_b {- dec_rwl dec_rwlb}] \
-        [list bit_line inv [list {inv 0} {long 0}] $wbl {- wdrv_wbl}] \
-        [list bit_line_b delay [list [list delay $data_n] {long 0}] $wbl {- wdrv_wblb}] \
+        [list read_word nand2 [list {nand2 0} {long 0}] $rwl {- dec_rwl}] \
+        [list bit_line delay [list [list delay $comp_n] {long 0} {long 0}] $wbl {- wdrv_data wdrv_wbl}] \
+        [list bit_line_b comp [list {comp 0} {long 0} {long 0}] $wbl {- wdrv_comp wdrv_wblb}] \
         [list output trip [list [list trip $tb] {inv 0}] $bit_out {- col_out}] \
     ]
 }
@@ -221,8 +313,12 @@ proc gen_sizes::widths {form cap gates} {
     variable skew
     set drive [expr {$cap / [dict get $gates $form c]}]
     switch -- $form {
-        inv - long - stack {
+        inv - long {
             set wn [expr {$drive * $unit_wn}]
+            set wp [expr {$drive * $unit_wp}]
+        }
+        nand2_unit {
+            set wn [expr {$drive * 2.0 * $unit_wn}]
             set wp [expr {$drive * $unit_wp}]
         }
         skew {
@@ -236,20 +332,35 @@ proc gen_sizes::widths {form cap gates} {
     return [list [grid_nm $wn] [grid_nm $wp]]
 }
 
+# Size one path; returns the result of logical_effort::size_path
+proc gen_sizes::size_one {path gates} {
+    lassign $path name input stages load
+    set le_stages {}
+    foreach stage $stages {
+        lassign $stage form off
+        lappend le_stages [dict create g [dict get $gates $form g] off $off]
+    }
+    return [logical_effort::size_path [dict get $gates $input c] $le_stages $load]
+}
+
 # Size every path; returns {lines report}
 proc gen_sizes::size_all {caps} {
     set gates [gate_table $caps]
-    set loads [load_table $caps]
+
+    # The rwl_b gate's size sets the rd_i load, so size the row select path
+    # first, on a placeholder rd_i load that it does not involve.
+    foreach path [path_table [load_table $caps 1.0]] {
+        if {[lindex $path 0] eq "row_select"} {
+            set rwl_b_cap [lindex [dict get [size_one $path $gates] caps] end]
+        }
+    }
+    set loads [load_table $caps [expr {$rwl_b_cap / [dict get $gates nand2_unit c]}]]
+
     set lines {}
     set report {}
-    foreach path [path_table $loads $gates] {
+    foreach path [path_table $loads] {
         lassign $path name input stages load drivers
-        set le_stages {}
-        foreach stage $stages {
-            lassign $stage form off
-            lappend le_stages [dict create g [dict get $gates $form g] off $off]
-        }
-        set result [logical_effort::size_path [dict get $gates $input c] $le_stages $load]
+        set result [size_one $path $gates]
         lappend lines [format "* %s: load %.2f fF, F %.2f, f %.2f" \
             [string map {_ " "} $name] $load [dict get $result F] [dict get $result f]]
         lappend report [format "%-12s load %6.2f fF  F %6.2f  B %5.2f  f %5.2f" \

@@ -16,13 +16,13 @@ periph timing: decoder slice, strobe buffers and one write driver
 .subckt row_load wwl rwl rwl_b vdd vss
 xaccess_lo vss wwl vss vss sg13_lv_nmos w=4.8u l=0.13u $ 16 of 32 access gates, 0.3u each
 xaccess_hi vdd wwl vdd vss sg13_lv_nmos w=4.8u l=0.13u $ 16 of 32 access gates, 0.3u each
-cwwl wwl vss 12.8f $ 16 column segments of 0.80 fF
+cwwl wwl vss 9.6f $ 16 column segments of 0.60 fF
 xpass_n_lo vss rwl vss vss sg13_lv_nmos w=2.4u l=0.13u $ 8 of 16 gate NMOS, 0.3u each
 xpass_n_hi vdd rwl vdd vss sg13_lv_nmos w=2.4u l=0.13u $ 8 of 16 gate NMOS, 0.3u each
-crwl rwl vss 12.8f $ 16 column segments of 0.80 fF
-xpass_p_lo vss rwl_b vss vdd sg13_lv_pmos w=2.4u l=0.13u $ 8 of 16 gate PMOS, 0.3u each
-xpass_p_hi vdd rwl_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ 8 of 16 gate PMOS, 0.3u each
-crwl_b rwl_b vss 12.8f $ 16 column segments of 0.80 fF
+crwl rwl vss 9.6f $ 16 column segments of 0.60 fF
+xpass_p_lo vss rwl_b vss vdd sg13_lv_pmos w=3.6u l=0.13u $ 8 of 16 gate PMOS, 0.45u each
+xpass_p_hi vdd rwl_b vdd vdd sg13_lv_pmos w=3.6u l=0.13u $ 8 of 16 gate PMOS, 0.45u each
+crwl_b rwl_b vss 9.6f $ 16 column segments of 0.60 fF
 .ends row_load
 
 * supplies
@@ -59,21 +59,21 @@ xsrd rd rd_i rd_n vdd vss strobe_buf wn1={rd_n_wn} wp1={rd_n_wp} wn2={rd_i_wn} w
 xswr wr wr_i wr_n vdd vss strobe_buf wn1={wr_n_wn} wp1={wr_n_wp} wn2={wr_i_wn} wp2={wr_i_wp}
 
 * wires along the decoder
-cw_a0 a0 vss 3.84f
-cw_a_n0 a_n0 vss 3.84f
-cw_a1 a1 vss 3.84f
-cw_a_n1 a_n1 vss 3.84f
-cw_a2 a2 vss 3.84f
-cw_a_n2 a_n2 vss 3.84f
-cw_a3 a3 vss 3.84f
-cw_a_n3 a_n3 vss 3.84f
-cw_wr_i wr_i vss 3.84f
-cw_rd_i rd_i vss 3.84f
+cw_a0 a0 vss 5.76f
+cw_a_n0 a_n0 vss 5.76f
+cw_a1 a1 vss 5.76f
+cw_a_n1 a_n1 vss 5.76f
+cw_a2 a2 vss 5.76f
+cw_a_n2 a_n2 vss 5.76f
+cw_a3 a3 vss 5.76f
+cw_a_n3 a_n3 vss 5.76f
+cw_wr_i wr_i vss 5.76f
+cw_rd_i rd_i vss 5.76f
 
 * rd_n load in the columns: 16 enable PMOS, 16 weak keeper NMOS and the wire across
-xrd_n_enable vdd rd_n vdd vdd sg13_lv_pmos w=2.4u l=1.0u $ 16 x 0.15u, long as in read_buf
+xrd_n_enable vdd rd_n vdd vdd sg13_lv_pmos w=2.4u l=0.50u $ 16 x 0.15u, long as in read_buf
 xrd_n_keeper vss rd_n vss vss sg13_lv_nmos w=2.4u l=1.0u $ 16 x 0.15u, long as in read_buf
-crd_n rd_n vss 14.3f $ 16 column segments of 0.80 fF plus 1.5 fF of feed
+crd_n rd_n vss 11.1f $ 16 column segments of 0.60 fF plus 1.5 fF of feed
 
 * row decoders
 xrd0 a_n0 a_n1 a_n2 a_n3 wr_i rd_i wwl0 rwl0 rwl_b0 vdd vss rowdec
@@ -114,13 +114,13 @@ xload15 wwl15 rwl15 rwl_b15 vdd vss row_load
 * write driver with 16 access drains and the column wire on each bit line
 xwd bit_in wbl wbl_b vdd vss write_drv
 xwbl_drains wbl vss vss vss sg13_lv_nmos w=4.8u l=0.13u $ 16 x 0.3u
-cwbl wbl vss 7.68f $ column wire, 16 x 2.4 um at 0.2 fF/um
+cwbl wbl vss 5.76f $ column wire, 16 x 2.4 um at 0.15 fF/um
 xwbl_b_drains wbl_b vss vss vss sg13_lv_nmos w=4.8u l=0.13u $ 16 x 0.3u
-cwbl_b wbl_b vss 7.68f $ column wire, 16 x 2.4 um at 0.2 fF/um
+cwbl_b wbl_b vss 5.76f $ column wire, 16 x 2.4 um at 0.15 fF/um
 
 .tran 20p 50n
 .save v(addr0) v(addr3) v(wr) v(rd) v(bit_in) v(a0) v(a_n3) v(wr_i) v(rd_i)
-+ v(xrd0.sel) v(xrd1.sel) v(wwl0) v(wwl1) v(wwl8) v(rwl0) v(rwl1) v(rwl_b0) v(wbl) v(wbl_b)
++ v(xrd0.sel) v(xrd1.sel) v(wwl0) v(wwl1) v(wwl8) v(rwl0) v(rwl1) v(rwl_b0) v(rwl_b1) v(wbl) v(wbl_b)
 
 * write with addr 0001 to 0000 on the rising wr, old row deselected through a0
 .meas tran old_row_glitch max v(wwl1) from=5n to=10n
@@ -153,11 +153,12 @@ cwbl_b wbl_b vss 7.68f $ column wire, 16 x 2.4 um at 0.2 fF/um
 * read of row 0 on the rising rd
 .meas tran rd_to_rd_i trig v(rd) val='vdd/2' td=34n rise=1 targ v(rd_i) val='vdd/2' td=34n rise=1
 .meas tran rd_i_to_rwl0 trig v(rd_i) val='vdd/2' td=34n rise=1 targ v(rwl0) val='vdd/2' td=34n rise=1
-.meas tran rwl0_to_rwl_b0 trig v(rwl0) val='vdd/2' td=34n rise=1 targ v(rwl_b0) val='vdd/2' td=34n fall=1
+.meas tran rd_i_to_rwl_b0 trig v(rd_i) val='vdd/2' td=34n rise=1 targ v(rwl_b0) val='vdd/2' td=34n fall=1
 
 * read with addr 0000 to 0001 under a high rd
 .meas tran read_addr_to_a0 trig v(addr0) val='vdd/2' td=39n rise=1 targ v(a0) val='vdd/2' td=39n rise=1
 .meas tran read_a0_to_rwl1 trig v(a0) val='vdd/2' td=39n rise=1 targ v(rwl1) val='vdd/2' td=39n rise=1
+.meas tran read_a0_to_rwl_b1 trig v(a0) val='vdd/2' td=39n rise=1 targ v(rwl_b1) val='vdd/2' td=39n fall=1
 .meas tran read_row_gap trig v(rwl0) val='vdd/2' td=39n fall=1 targ v(rwl1) val='vdd/2' td=39n rise=1
 
 * compare the data delay with the word-line turn-off
