@@ -31,6 +31,7 @@ rebuilt:
 
 # draw the column into build/layout; Magic ends well even when the script fails, so check its GDS
 layout:
+	rm -f build/layout/column.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl </dev/null
 	test -s build/layout/column.gds
 

@@ -1,25 +1,52 @@
 # sram16x16 column layout
 
-# device sizes in um, equal to ip/bit_half.spi, ip/bitcell.spi, ip/read_buf.spi and ip/sizes.spi
-set w(pu) 0.15;  set l(pu) 0.30
-set w(pd) 0.30;  set l(pd) 0.13
-set w(ax) 0.30;  set l(ax) 0.13
-set w(rp) 0.60;  set l(rp) 0.13
-set w(rn) 0.30;  set l(rn) 0.13
-set w(tn) 0.30;  set l(tn) 0.13
-set w(tp) 0.45;  set l(tp) 0.13
-set w(trp) 1.20; set l(trp) 0.13
-set w(trn) 0.60; set l(trn) 0.13
-set w(kpa) 0.15; set l(kpa) 0.50
-set w(kpe) 0.15; set l(kpe) 0.50
-set w(kn) 0.15;  set l(kn) 1.00
-set w(op) 1.57;  set l(op) 0.13
-set w(on) 1.05;  set l(on) 0.13
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Width and length in um of one device of a block netlist in ip/, so that the
+# drawing follows a resize. A size in braces is a parameter of ip/sizes.spi.
+proc netlist_size {file device} {
+    global root
+    set channel [open [file join $root ip $file]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $root ip sizes.spi]]
+    set sizes [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $device} { continue }
+        set size {}
+        foreach key {w l} {
+            if {![regexp "\\s$key=(\\S+)" $line -> value]} {
+                error "ip/$file: $device has no $key"
+            }
+            if {[regexp {^\{(\w+)\}$} $value -> name]} {
+                if {![regexp "\\m$name=(\\S+)" $sizes -> value]} {
+                    error "ip/sizes.spi: no parameter $name"
+                }
+            }
+            if {![regexp {^([0-9.]+)u$} $value -> number]} {
+                error "ip/$file: $device has $key=$value, not a size in um"
+            }
+            lappend size $number
+        }
+        return $size
+    }
+    error "ip/$file: no device $device"
+}
+
+# the drawn devices: name here, netlist, device there
+foreach {dev file device} {
+    pu bit_half.spi xpu  pd bit_half.spi xpd  ax bit_half.spi xax
+    rp bitcell.spi xrp   rn bitcell.spi xrn   tn bitcell.spi xtn   tp bitcell.spi xtp
+    trp read_buf.spi xtrp  trn read_buf.spi xtrn  kpa read_buf.spi xkpa
+    kpe read_buf.spi xkpe  kn read_buf.spi xkn    op read_buf.spi xop  on read_buf.spi xon
+} {
+    lassign [netlist_size $file $device] w($dev) l($dev)
+}
 
 set rows 16
 
 # output folder
-set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
 file mkdir $out
 foreach old [glob -nocomplain -directory $out *.mag *.gds] { file delete $old }

@@ -115,6 +115,13 @@ proc fixture {} {
     return $lines
 }
 
+# A cell node as the benches reach it. Every bench simulates the drawn
+# column's flat extraction, whose nets keep the schematic's names with the
+# hierarchy joined by _ (xc5/q is xc5_q), under the macro's own instances.
+proc cell_node {column row node} {
+    return "xdut.xcol$column.xc${row}_$node"
+}
+
 # stored word by .ic on both cell nodes
 proc store {row value} {
     global bits ic_one ic_zero
@@ -123,7 +130,7 @@ proc store {row value} {
         set bit [expr {($value >> $c) & 1}]
         set q [expr {$bit ? $ic_one : $ic_zero}]
         set q_b [expr {$bit ? $ic_zero : $ic_one}]
-        lappend lines ".ic v(xdut.xcol$c.xc$row.q)=$q v(xdut.xcol$c.xc$row.q_b)=$q_b"
+        lappend lines ".ic v([cell_node $c $row q])=$q v([cell_node $c $row q_b])=$q_b"
     }
     return $lines
 }
@@ -442,7 +449,7 @@ proc write_bench {} {
     set saves {v(wr)}
     foreach k [seq addr $abits] { lappend saves v($k) }
     for {set c 0} {$c < $bits} {incr c} {
-        foreach row {0 15} { lappend saves v(xdut.xcol$c.xc$row.q) v(xdut.xcol$c.xc$row.q_b) }
+        foreach row {0 15} { lappend saves v([cell_node $c $row q]) v([cell_node $c $row q_b]) }
     }
     lappend lines ".save [join $saves { }]"
     lappend lines ""
@@ -458,8 +465,7 @@ proc write_bench {} {
         }
         lappend lines ".meas tran t_$label param='[measure::latest $names]'"
         for {set c 0} {$c < $bits} {incr c} {
-            set cell xdut.xcol$c.xc$row
-            lappend lines ".meas tran f_${label}_$c when v($cell.q)=v($cell.q_b) td=[format %.3fn $t_start]"
+            lappend lines ".meas tran f_${label}_$c when v([cell_node $c $row q])=v([cell_node $c $row q_b]) td=[format %.3fn $t_start]"
             lappend lines ".meas tran w_${label}_$c param='f_${label}_$c - t_$label'"
             lappend items w_${label}_$c
         }
@@ -571,11 +577,12 @@ proc onehot_bench {} {
 
     set rows [concat [seq wwl $words] [seq rwl $words] [seq rwl_b $words]]
     set lines [header "sram16x16 decoder one-hot bench" {sizes rowdec addr_buf strobe_buf decoder}]
-    lappend lines "* loads of one row: the gates of 16 cells, and wire at 0.15 fF/um over 16 x 4.0 um"
+    lappend lines "* loads of one row: the gates of 16 cells, and 16 times the wire that the"
+    lappend lines "* drawn column's extraction gives each row line (wwl 2.40, rwl 1.99, rwl_b 1.05 fF)"
     lappend lines ".subckt row_load wwl rwl rwl_b vdd vss"
-    foreach port {wwl rwl rwl_b} {
+    foreach port {wwl rwl rwl_b} wire {2.40 1.99 1.05} {
         lappend lines {*}[gate_load bitcell $port $words $port]
-        lappend lines "cw_$port $port vss 9.6f"
+        lappend lines [format "cw_%s %s vss %.2ff" $port $port [expr {$words * $wire}]]
     }
     lappend lines ".ends row_load"
     lappend lines ""
@@ -593,7 +600,7 @@ proc onehot_bench {} {
     lappend lines "xsrd rd rd_i rd_n vdd 0 strobe_buf wn1=\{rd_n_wn\} wp1=\{rd_n_wp\} wn2=\{rd_i_wn\} wp2=\{rd_i_wp\}"
     lappend lines "xswr wr wr_i wr_n vdd 0 strobe_buf wn1=\{wr_n_wn\} wp1=\{wr_n_wp\} wn2=\{wr_i_wn\} wp2=\{wr_i_wp\}"
     lappend lines {*}[gate_load read_buf rd_n $bits rd_n 0]
-    lappend lines "crd_n rd_n 0 11.1f"
+    lappend lines "crd_n rd_n 0 21.8f \$ 16 columns of 1.27 fF extracted, plus 1.5 fF of feed"
     lappend lines ""
     lappend lines "* decoder and its rows"
     lappend lines "xdec [seq addr $abits] wr_i rd_i $rows vdd 0 decoder"
@@ -681,12 +688,12 @@ proc energy_bench {} {
     }
     lappend lines ""
     lappend lines ".tran 200p [format %.1fn [expr {$t_end + 0.5}]]"
-    lappend lines ".save i(vdd) v(bit_out0) v(xdut.xcol0.xc$word.q)"
+    lappend lines ".save i(vdd) v(bit_out0) v([cell_node 0 $word q])"
     lappend lines ".meas tran charge integ i(vdd) from=[format %.3fn [expr {$start - 0.5}]] to=[format %.3fn $t_end]"
     lappend lines ".meas tran cycle_pj param='-charge*vdd*1e12'"
 
     # data check, so a cycle that fails to write or read does not pass as cheap
-    lappend lines ".meas tran stored find v(xdut.xcol0.xc$word.q) at=[format %.3fn $t_read]"
+    lappend lines ".meas tran stored find v([cell_node 0 $word q]) at=[format %.3fn $t_read]"
     lappend lines ".meas tran read_high find v(bit_out0) at=[format %.3fn [expr {$t_read + $read - 0.1}]]"
     lappend lines ".meas tran cycle_ok param='(stored > 0.8*vdd) * (read_high > 0.8*vdd)'"
     write_deck energy $lines

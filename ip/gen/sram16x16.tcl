@@ -8,7 +8,7 @@ set abits 4
 
 # wire estimates at 0.15 fF/um outside the columns
 set um_cap 0.15
-set row_pitch 2.4
+set row_pitch 3.02
 set decoder_run [expr {$words * $row_pitch}]
 set rd_n_stub 10.0
 
