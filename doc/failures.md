@@ -11,6 +11,28 @@ figures come from the block benches under benches/blocks/ on the schematic.
   read PMOS was widened to 0.6 um and the gate PMOS to 0.45 um, which gave
   0.42 ns.
 
+- **Hot standby current over the stretch limit.** At ff, 1.0 V, 105 C the
+  macro drew 2558.5 nA against 1000 nA in the leakage bench on the
+  schematic. A cell alone drew 7.56 nA with q high (4.34 nA of it through
+  the read gate into rbl) and 5.73 nA with q low. Three changes were tried,
+  each with the leakage bench at ff, 1.0 V, 105 C and the read bench at tt
+  (access 1.125 ns at 1.08 V, -40 C before any change), both on the
+  schematic.
+
+  | Attempt | Change | Standby, ff, 105 C | tt access | Kept |
+  |---|---|---|---|---|
+  | 1 | read PMOS and gate PMOS (xrp, xtp) 0.20 um long | 1884.9 nA | 1.233 ns (+0.108) | no |
+  | 2 | xrp and xtp 0.30 um long | 1753.2 nA | 1.349 ns (+0.224) | yes |
+  | 3 | read inverter's PMOS source on rwl, so it is unpowered while idle | 1345.6 nA | 2.344 ns (+1.219) | no |
+
+  Attempt 2 is kept. At ss it gave 1.705 ns at 1.08 V and 2.665 ns at
+  0.95 V, far inside 4 ns and 14 ns. Attempt 3 doubles the tt access and
+  makes rbl's high level depend on the row line's drive, so it was dropped.
+  The row stays missed and pending. About three off 0.3 um NMOS per cell at
+  about 0.93 nA each set a floor near 0.71 uA for the array, and the
+  periphery adds about 0.57 uA, so 1 uA is out of reach with thin-oxide
+  devices at minimum NMOS length (a longer NMOS leaks more in this kit).
+
 ## Periphery
 
 - **Slow word-line decode and a thin data-hold margin.** The first nand2 of
