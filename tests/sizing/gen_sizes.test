@@ -35,7 +35,7 @@ proc with_line {name line} {
 test parse-good {the measured log gives every entry} -body {
     set caps [gen_sizes::read_caps [file join $cases caps_tt.log]]
     list [dict size $caps] [dict get $caps c_inv] [dict get $caps s_nand4]
-} -result {29 1.50511 8.39102}
+} -result {32 1.50511 8.39102}
 
 test missing-file {a missing measurement file fails} -body {
     gen_sizes::read_caps [file join $cases no_such.log]
@@ -43,7 +43,7 @@ test missing-file {a missing measurement file fails} -body {
 
 test garbled-number {an unparsable number fails} -body {
     gen_sizes::read_caps [file join $cases caps_garbled.log]
-} -returnCodes error -match glob -result {*measurement c_rwl is not a number: "5.13311e-0l"}
+} -returnCodes error -match glob -result {*measurement c_rwl is not a number: "5.13318e-0l"}
 
 test missing-entry {a missing entry fails and is named} -body {
     gen_sizes::read_caps [file join $cases caps_missing.log]
@@ -69,35 +69,81 @@ test empty-file {an empty text names every entry as missing} -body {
     gen_sizes::parse_caps "" empty
 } -returnCodes error -match glob -result {empty: missing measurements: c_inv, c_inv1, c_inv1_mid,*s_trip}
 
+# block files
+
+test device-size {a device line gives its w and l in um, in either order} -body {
+    set text "xtrn2 tb rbl vss vss sg13_lv_nmos w=0.3u l=0.2u\nxtrn tb rbl vss vss sg13_lv_nmos w=0.60u l=0.13u \$ trip\n"
+    append text "xkpa kh tb vdd vdd sg13_lv_pmos l=0.50u w=0.15u\n"
+    list [gen_sizes::device_size $text xtrn text] [gen_sizes::device_size $text xkpa text]
+} -result {{0.6 0.13} {0.15 0.5}}
+
+test device-size-parameter {a device sized by a parameter fails} -body {
+    gen_sizes::device_size "xtrn tb rbl vss vss sg13_lv_nmos w={trip_wn} l=0.13u" xtrn text
+} -returnCodes error -result {text: device xtrn has no fixed w in um ("{trip_wn}")}
+
+test device-size-missing {a device that is not in the file fails} -body {
+    gen_sizes::device_size "xtrn tb rbl vss vss sg13_lv_nmos w=0.6u l=0.13u" xtrp text
+} -returnCodes error -result {text: no device xtrp}
+
+test device-size-comment {a size after $ is not read} -body {
+    gen_sizes::device_size "xkpa kh tb vdd vdd sg13_lv_pmos w=0.15u \$ l=0.50u" xkpa text
+} -returnCodes error -result {text: device xkpa has no fixed l in um ("")}
+
+# Every fixed size in the case differs, so a swapped device or w and l
+# shows. The case's write_drv.spi also holds a commented copy and a longer
+# name that must not be taken, and one device in upper case.
+test blocks-text {the deck gets each fixed device's w and l} -body {
+    set text [gen_sizes::blocks_text [file join $cases blocks]]
+    list [lmap {- name} [regexp -all -inline -line {^\.include .*/([a-z_]+\.spi)$} $text] {set name}] \
+        [regexp -all -inline -line {^\.param .*$} $text]
+} -result {{bit_half.spi bitcell.spi rowdec.spi read_buf.spi} {{.param delay_n1_w=0.15u delay_n1_l=0.13u} {.param delay_n0_w=0.16u delay_n0_l=0.14u} {.param delay_p1_w=0.3u delay_p1_l=0.15u} {.param delay_p0_w=0.31u delay_p0_l=0.16u} {.param comp_n_w=0.17u comp_n_l=0.13u} {.param comp_p_w=0.18u comp_p_l=0.2u} {.param trip_n_w=0.6u trip_n_l=0.13u} {.param trip_p_w=1.2u trip_p_l=0.14u} {.param keep_w=0.15u keep_l=0.5u}}}
+
+test blocks-missing-driver {a missing block file with fixed devices fails} -body {
+    gen_sizes::blocks_text [file join $cases blocks_no_drv]
+} -returnCodes error -match glob -result {*/blocks_no_drv/write_drv.spi: no such block file}
+
+test blocks-missing-folder {a missing block folder fails on its first file} -body {
+    gen_sizes::blocks_text [file join $cases no_such_blocks]
+} -returnCodes error -match glob -result {*/no_such_blocks/bit_half.spi: no such block file}
+
 # sizes
 
-# write_word by hand from the log: load 16 * 0.879958 + 0.15 * 16 * 4.0
-# = 23.6793 fF; with s_inv C_inv = 6.16297 * 1.50511 = 9.27595,
+# write_word by hand from the log: load 16 * 0.879956 + 16 * 2.40 of drawn
+# wire = 52.4793 fF; with s_inv C_inv = 6.16297 * 1.50511 = 9.27595,
 # g_nand2 = 4.26248 * 3.12894 / 9.27595 = 1.43781 and, for the driver with
 # its 0.2 um PMOS, g = 8.03268 * 1.79948 / 9.27595 = 1.55829;
-# F = 1.43781 * 1.55829 * 23.6793 / 3.12894 = 16.9559, f = 4.11776;
-# C_in = 1.55829 * 23.6793 / 4.11776 = 8.96100 fF, 4.97977 units of 1.79948 fF;
-# wn = 1.49393 um -> 1.495u, wp = 2.24090 um -> 2.240u.
+# F = 1.43781 * 1.55829 * 52.4793 / 3.12894 = 37.5787, f = 6.13014;
+# C_in = 1.55829 * 52.4793 / 6.13014 = 13.3403 fF, 7.41344 units of 1.79948 fF;
+# wn = 2.22403 um -> 2.225u, wp = 3.33605 um -> 3.335u.
 test write-word-by-hand {dec_wwl from the measured log} -body {
     set caps [gen_sizes::parse_caps $good good]
     lassign [gen_sizes::render $caps test] text
     regexp -inline -line {^\.param dec_wwl_.*$} $text
-} -result {{.param dec_wwl_wn=1.495u dec_wwl_wp=2.240u}}
+} -result {{.param dec_wwl_wn=2.225u dec_wwl_wp=3.335u}}
 
-# row_select by hand: load 2 * 3.02749 = 6.05498 fF; F = 8.39102 * 6.05498
-# / 9.27595 = 5.47733, f = 2.34037; C_in = 2.58719 fF, 1.71894 units of
-# 1.50511 fF; wn = 0.51568 -> 0.515u, wp = 0.77352 -> 0.775u.
-test row-select-by-hand {dec_sel from the measured log} -body {
+# row_select by hand: the nand4 (2.17962 fF) drives dec_sel, whose sel line
+# carries 2 * 3.02749 = 6.05498 fF of nand2 pins beside the sel pin of the
+# rwl_b gate, which drives 16 * 1.33151 + 16 * 1.05 of drawn wire = 38.1042 fF.
+# g_nand4 = 8.39102 * 2.17962 / 9.27595 = 1.97168, g_long = 1.55829 and the
+# rwl_b gate's sel pin g = 5.99506 * 2.10880 / 9.27595 = 1.36292.
+# Equal efforts give 2.17962 f^3 = 1.97168 * 1.55829 * (1.36292 * 38.1042
+# + 6.05498 f), so f^3 = 8.53529 f + 73.2063 and f = 4.85834 (F = 114.674).
+# rwl_b gate: C_in = 1.36292 * 38.1042 / 4.85834 = 10.6894 fF, 5.06897 units
+# of 2.10880 fF; wn = 2 * 0.3 * 5.06897 = 3.04138 -> 3.040u,
+# wp = 0.45 * 5.06897 = 2.28104 -> 2.280u.
+# dec_sel: C_in = 1.55829 * (10.6894 + 6.05498) / 4.85834 = 5.37071 fF,
+# 2.98459 units of 1.79948 fF; wn = 0.89538 -> 0.895u, wp = 1.34306 -> 1.345u.
+test row-select-by-hand {dec_sel and dec_rwlb from the measured log} -body {
     set caps [gen_sizes::parse_caps $good good]
     lassign [gen_sizes::render $caps test] text
-    regexp -inline -line {^\.param dec_sel_.*$} $text
-} -result {{.param dec_sel_wn=0.515u dec_sel_wp=0.775u}}
+    regexp -all -inline -line {^\.param dec_(?:sel|rwlb)_.*$} $text
+} -result {{.param dec_sel_wn=0.895u dec_sel_wp=1.345u} {.param dec_rwlb_wn=3.040u dec_rwlb_wp=2.280u}}
 
 test every-name {every size name appears once, in order} -body {
     set caps [gen_sizes::parse_caps $good good]
     lassign [gen_sizes::render $caps test] text
     lmap {- name} [regexp -all -inline -line {^\.param ([a-z_]+)_wn=} $text] {set name}
-} -result {abuf_an abuf_a rd_n rd_i wr_n wr_i dec_sel dec_wwl dec_rwl dec_rwlb wdrv_wbl wdrv_wblb col_out}
+} -result {abuf_an abuf_a rd_n rd_i wr_n wr_i dec_sel dec_rwlb dec_wwl dec_rwl wdrv_data wdrv_wbl wdrv_comp wdrv_wblb col_out}
 
 test skewed-write-strobe {wr_i pull-up is a quarter of the matching PMOS} -body {
     set caps [gen_sizes::parse_caps $good good]
@@ -107,21 +153,36 @@ test skewed-write-strobe {wr_i pull-up is a quarter of the matching PMOS} -body 
 } -result 1
 
 # The address line takes the heavier of its two nand4 pins, in either order:
-# 8 x 2.17656 fF plus 0.15 x 16 x 2.4 um of wire.
+# 8 x 2.17680 fF plus 0.15 x 16 x 3.02 um of wire.
 test address-pin-order {the heavier nand4 pin sets the address load} -body {
     set caps [gen_sizes::parse_caps $good good]
     set high [dict get $caps c_dec_a3]
     set low [expr {$high * 0.8}]
-    set first [dict get [gen_sizes::load_table [dict replace $caps c_dec_a3 $high c_dec_a0 $low]] a]
-    set second [dict get [gen_sizes::load_table [dict replace $caps c_dec_a3 $low c_dec_a0 $high]] a]
+    set first [dict get [gen_sizes::load_table [dict replace $caps c_dec_a3 $high c_dec_a0 $low] 1.0] a]
+    set second [dict get [gen_sizes::load_table [dict replace $caps c_dec_a3 $low c_dec_a0 $high] 1.0] a]
     list [expr {$first == $second}] [format %.4f $first]
-} -result {1 23.1725}
+} -result {1 24.6624}
+
+# Each row's rd_i pin holds the read nand2 and the rwl_b gate, measured at
+# unit drive; every further unit adds one c_nand2u. At drive 1:
+# 16 x 5.28108 + 0.15 x 16 x 3.02 = 91.7453 fF; at drive 3:
+# 16 x (5.28108 + 2 x 2.17816) + 7.248 = 161.4464 fF.
+test rd-i-share {the rwl_b gate's drive sets its share of rd_i} -body {
+    set caps [gen_sizes::parse_caps $good good]
+    lmap drive {1.0 3.0} {format %.4f [dict get [gen_sizes::load_table $caps $drive] rd_i]}
+} -result {91.7453 161.4464}
 
 test stale-gate-copy {a row decoder pin far from the deck's copy fails} -body {
     set caps [gen_sizes::parse_caps $good good]
     dict set caps c_dec_wr_i [expr {[dict get $caps c_nand2] * 1.1}]
     gen_sizes::render $caps test
 } -returnCodes error -match glob -result {c_nand2 * differs from the row decoder's c_dec_wr_i*}
+
+test stale-rd-i-copy {the rd_i pin is held to the nand2 and rwl_b gate copies} -body {
+    set caps [gen_sizes::parse_caps $good good]
+    dict set caps c_nand2u [expr {[dict get $caps c_nand2u] * 1.2}]
+    gen_sizes::render $caps test
+} -returnCodes error -match glob -result {rd_i_copy * differs from the row decoder's c_dec_rd_i*}
 
 test grid-rounding {widths go to the 5 nm grid, at least 0.15 um} -body {
     lmap width {0.05 0.1516 1.38389 1.1176 2.0} {gen_sizes::format_um [gen_sizes::grid_nm $width]}
@@ -132,6 +193,15 @@ test header-lines {the file says what made it and not to edit it} -body {
     lassign [gen_sizes::render $caps "the capacitances in caps_tt.log"] text
     lrange [split $text \n] 0 1
 } -result {{* sram16x16 driver sizes} {* Generated by sizing/gen_sizes.tcl from the capacitances in caps_tt.log. Do not edit; rerun the generator.}}
+
+# The recorded log must be that of the current deck: sized from it, every
+# line of ip/sizes.spi but the one naming the source comes out the same.
+test committed-sizes {the recorded log gives the committed sizes} -body {
+    set caps [gen_sizes::parse_caps $good good]
+    lassign [gen_sizes::render $caps test] text
+    set committed [split [read_text [file join $root ip sizes.spi]] \n]
+    expr {[lreplace [split $text \n] 1 1] eq [lreplace $committed 1 1]}
+} -result 1
 
 # script
 

@@ -1,0 +1,3 @@
+* bit cell, stand-in
+.subckt bitcell wbl wbl_b wwl rwl rwl_b rbl vdd vss
+.ends bitcell

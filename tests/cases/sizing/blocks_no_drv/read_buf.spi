@@ -1,0 +1,3 @@
+* read buffer, stand-in
+.subckt read_buf rbl rd_n bit_out vdd vss
+.ends read_buf
