@@ -8,9 +8,9 @@ source [file join $project_root benches sweep_lib.tcl]
 set scales {0.5 0.63 0.794 1.0 1.26 1.587 2.0}
 set le_index 3
 
-# wwl load: 16 cells and the row wire at 0.15 fF/um over 16 x 4.0 um
+# wwl load: 16 cells and 16 times the 2.40 fF of wwl wire that the drawn column's extraction gives
 set cells 16
-set wire_ff 9.6
+set wire_ff 38.4
 
 proc fail {message} {
     puts stderr "sweep: $message"

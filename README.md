@@ -19,7 +19,8 @@ devices (sizing/), and that a size sweep then confirms the word-line driver.
 ```
  addr[3:0] --> addr_buf x4 --a, a_n--> rowdec x16: nand4 -> inv -> sel
                                           sel, wr_i -> nand2 -> inv -> wwl[r]
-                                          sel, rd_i -> nand2 -> inv -> rwl[r] -> inv -> rwl_b[r]
+                                          sel, rd_i -> nand2 -> inv -> rwl[r]
+                                          sel, rd_i -> nand2 -> rwl_b[r]
  wr --> strobe_buf --> wr_i (slow rise, fast fall)
  rd --> strobe_buf --> rd_i, rd_n
  bit_in[c] --> write_drv x16 (delayed) --> wbl[c], wbl_b[c]
