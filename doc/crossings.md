@@ -1,0 +1,102 @@
+# Specification crossings
+
+The sign-off corners judge each row at the supply and temperature that the
+specification names for it. The macro must also work where the two supply
+ranges meet the process and temperature extremes, so each block's shortest
+bench was run once at three crossings:
+
+| Crossing | Process | Supply | Temperature |
+|---|---|---|---|
+| (a) slow and cold | ss | 0.95 V | -40 C |
+| (b) fast and hot at low supply | ff | 0.95 V | 105 C |
+| (c) slow and cold at high supply | ss | 1.32 V | -40 C |
+
+These runs are made once, by hand, outside CI. They were run on commit
+c927120, and the keeper bench with the `benches/keeper.sp` and the `keeper`
+entry of `signoff/column.toml` that are committed with this document. Every
+bench that contains the column simulates its extraction from
+`build/layout/column.mag` (capacitance only, after `make layout`), and every
+other block is simulated from its schematic. The bit cell margins are taken
+on the schematic bit cell. Runs are left under `build/crossings/`, one folder
+for each command.
+
+The macro has no kit passives, so there is no crossing of passives against
+transistors.
+
+## How a crossing is judged
+
+A crossing that is one of a row's own points is judged against that row. A
+crossing outside every row's corners is judged against the limit of the
+nearest row, and the table names that row with "nearest". Rows that draw
+mismatch are run with their own samples: 10 fixed-seed samples for the column,
+and 40 for the bit cell margins, where the row's figure is mean - 3 sigma.
+
+Note that `signoff sim` with `--at` moves every row of a bench to that point,
+so its printout judges rows such as read_access_full at 0.95 V. Read the
+result column below, not the printout, for the row that applies.
+
+## Low keeper hold
+
+While rd is low, the read buffer's low keeper (xkn, 0.15 x 1.0 um) alone holds
+rbl low. Each cell's transmission gate is then off, and a cell that stores a
+one has its read node rq high and leaks into rbl. The keeper bench
+(`benches/keeper.sp`) stores a one in all 16 cells of the drawn column and
+holds the macro idle for 1 us. It then reads row 0, drops rd (read-off
+against 16 leaking cells), writes a zero into row 1, reads row 0 again and
+moves the address to row 1 with rd high. Row lines and rd come from the
+project's decoder and strobe buffer, fed by the kit's sg13g2_buf_2.
+
+| Figure | Meaning |
+|---|---|
+| keeper.rbl_max_mv | highest rbl from 0 to 1000 ns |
+| keeper.trip_mv | trip point of a copy of read_buf, from an input ramp over the idle |
+| keeper.margin_mv | trip_mv - rbl_max_mv |
+| keeper.read_one_ns | rwl0 rising to bit_out rising, at 50 % |
+| keeper.read_off_ns | rd falling at 50 % to bit_out below 10 % of vdd |
+| keeper.read_zero_ns | rwl1 rising to bit_out falling, at 50 % |
+| keeper.errors | wrong bit_out levels at the end of the five steps |
+
+The trip point copy draws its own mismatch, so its trip point can differ from
+the column's own by a few mV. That is small beside a margin near 480 mV. The
+bench is listed in `signoff/column.toml` without a row, so `signoff run`
+notes it as not run and still ends in `SIGNOFF PASS`. `tests/keeper.test`
+feeds known waveforms to its measures.
+
+The transient allows a 1 ns step, so the idle costs little. The read figures
+agree within 5 ps with a 0.1 ns step. With the 20 ps step of the other
+benches, the run stopped at the first rd fall with "Timestep too small".
+
+## Results
+
+| Block | Bench | Crossing | Figure | Result | Command |
+|---|---|---|---|---|---|
+| column | column_read | (a) | delay_ns 1.850 (worst of 10, sample 9; 1.682 to 1.850) | met, column_read_delay at most 2.25 ns (its own point) | `signoff sim signoff/column.toml column_read -j 2 --corner ss --at vdd=0.95 --at temp=-40 --samples 10 --out build/crossings/column_a` |
+| column | column_read | (b) | delay_ns 0.961 (worst of 10, sample 2; 0.866 to 0.961) | met, nearest column_read_delay, at most 2.25 ns | `signoff sim signoff/column.toml column_read -j 2 --corner ff --at vdd=0.95 --at temp=105 --samples 10 --out build/crossings/column_b` |
+| column | column_read | (c) | delay_ns 0.653 (worst of 10, sample 9; 0.602 to 0.653) | met, nearest column_read_delay, at most 2.25 ns | `signoff sim signoff/column.toml column_read -j 2 --corner ss --at vdd=1.32 --at temp=-40 --samples 10 --out build/crossings/column_c` |
+| column | keeper | (b) | rbl_max_mv 1.08, trip_mv 483.4 to 514.4, margin_mv 482.4 (worst of 10); read_one_ns 0.930, read_off_ns 1.585, read_zero_ns 0.576 (worst of 10); errors 0 in every sample | held, no row | `signoff sim signoff/column.toml keeper -j 2 --corner ff --at vdd=0.95 --at temp=105 --samples 10 --out build/crossings/keeper_b` |
+| decoder | onehot | (a) | errors 0 | met, nearest decoder_one_hot, at most 0 | `signoff sim signoff/sram16x16.toml onehot --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/onehot_a` |
+| decoder | onehot | (b) | errors 0 | met, nearest decoder_one_hot, at most 0 | `signoff sim signoff/sram16x16.toml onehot --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/onehot_b` |
+| decoder | onehot | (c) | errors 0 | met, nearest decoder_one_hot, at most 0 | `signoff sim signoff/sram16x16.toml onehot --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/onehot_c` |
+| bit cell | margins | (a) | hold_snm_mv 415.3, write_margin_mv 203.7 (mean - 3 sigma of 40) | met, hold_snm at least 120 mV and write_margin at least 60 mV (their own point) | `signoff sim signoff/sram16x16.toml margins -j 2 --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/margins_a` |
+| bit cell | margins | (b) | hold_snm_mv 315.0, write_margin_mv 369.1 (mean - 3 sigma of 40) | met, hold_snm and write_margin (their own point) | `signoff sim signoff/sram16x16.toml margins -j 2 --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/margins_b` |
+| bit cell | margins | (c) | hold_snm_mv 533.1, write_margin_mv 444.8 (mean - 3 sigma of 40) | met, nearest hold_snm and write_margin (0.95 V) | `signoff sim signoff/sram16x16.toml margins -j 2 --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/margins_c` |
+| read path | read | (a) | access_ns 2.93, read_off_ns 3.04, overlap_ps 247, dip_pct 0.0017, wrong_bits 0 | met, read_access_low at most 14 ns (its own point) | `signoff sim signoff/sram16x16.toml read -j 1 --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/read_a` |
+| read path | read | (b) | access_ns 1.64, read_off_ns 1.90, overlap_ps 89, dip_pct 0.0033, wrong_bits 0 | met, nearest read_access_low, at most 14 ns | `signoff sim signoff/sram16x16.toml read -j 1 --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/read_b` |
+| read path | read | (c) | access_ns 1.07, read_off_ns 1.17, overlap_ps 125, dip_pct 0.0016, wrong_bits 0 | met, nearest read_access_full, at most 4.0 ns | `signoff sim signoff/sram16x16.toml read -j 1 --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/read_c` |
+| write path | write | (a) | write_ns 1.65 | met, nearest write_time, at most 2.0 ns | `signoff sim signoff/sram16x16.toml write -j 1 --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/write_a` |
+| write path | write | (b) | write_ns 0.95 | met, nearest write_time, at most 2.0 ns | `signoff sim signoff/sram16x16.toml write -j 1 --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/write_b` |
+| write path | write | (c) | write_ns 0.62 | met, nearest write_time, at most 2.0 ns | `signoff sim signoff/sram16x16.toml write -j 1 --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/write_c` |
+| whole macro | leakage | (b) | idd_na 1856 | **missed**, nearest standby_leakage_hot (stretch), at most 1000 nA | `signoff sim signoff/sram16x16.toml leakage -j 1 --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/leakage_b` |
+
+The function bench takes about 10 minutes a point and was not run at the
+crossings. The energy and sweep benches were not run either.
+
+## Misses
+
+- **Hot standby current at the low supply.** At (b) the macro draws 1856 nA
+  with the extracted column, against 1000 nA for the stretch row
+  standby_leakage_hot, which is set at ff, 1.0 V, 105 C. The row is already
+  missed at its own point and listed in `signoff/pending`, and the crossing
+  adds no new cause. The run is in `build/crossings/leakage_b`. Note that the
+  printout of that run also judges standby_leakage (at most 100 nA), whose
+  own point is tt, 1.0 V, 25 C.
