@@ -139,3 +139,131 @@ Second review
        setup or hold window around wr's fall.
      - not built yet: the model's self-checking bench, with a case on each
        side of the setup limit
+
+Review of the first landing
+---------------------------
+
+A clean clone of the first landing was run through ``.ci/run``, its
+netlists were read, and waveforms of the read bench at ss, 0.95 V, -40 C
+were examined.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - CI ended ``SIGNOFF FAIL`` after 1,549 s because the function bench
+       (861 ns, 795 s alone at tt) overran its 20 minute time-out at every
+       corner while the rest of CI shared the cores.
+     - breaks CI
+     - The one-hot check moved to a bench of the decoder alone, the
+       function bench was cut to the checkerboard and its inverse (64
+       operations, 575 ns) with the address setup and hold moves folded
+       in, and its time-out set to 45 minutes, three times its slowest
+       recorded run.
+     - onehot bench (decoder_one_hot, five corners); function bench run
+       times per corner in the README
+   * - R2
+     - A read of a one waited on rwl_b, which fell about 0.23 ns after rwl
+       because the row decoder inverted it from rwl through a stacked
+       pull-down.
+     - slows a binding row
+     - rwl_b is driven by its own nand2 on sel and rd_i, sized by logical
+       effort, so the gate's PMOS half opens no later than its NMOS half.
+     - doc/budget.md (address to rbl before and after); read_overlap
+   * - R3
+     - Under rd, the old row's gate was still half on when the new row's
+       opened, and no figure showed it.
+     - hides a read contention
+     - The read bench prints overlap_ps and dip_pct, with a change where
+       every moving bit falls (word 3 to 2).
+     - read_overlap (at most 400 ps) and read_dip (at most 10 % of vdd) at
+       five corners
+   * - R4
+     - The read bench's largest time step is 200 ps, which may blur the
+       access figure.
+     - measures the wrong thing
+     - One run with a 20 ps largest step compared with the CI step.
+     - STEP_CHECK
+   * - R5
+     - sizing/caps.sp repeated the sizes of the write driver's delay stage
+       and of the read buffer's trip inverter and keeper gate, so a resize
+       could leave the sizing stale.
+     - budget wrong, harmless until a resize
+     - The generator reads those sizes from the block files and writes
+       them beside the run.
+     - tests/sizing/gen_sizes.test (device and block-file cases, and a
+       check that the recorded log still gives ip/sizes.spi)
+   * - R6
+     - The wbl_b path had a stage effort of 6.9, and sel to wwl (250 ps
+       against 150), address to rwl (483 against 450) and read_buf (0.40 ns
+       against 0.30) overran the plan at ss, 1.08 V.
+     - budget wrong, harmless
+     - The write driver's complement branch got its own first stage, and
+       the measured budget replaces the plan's where the sizes are at
+       their optimum.
+     - doc/budget.md; wwl_driver_optimum
+   * - R7
+     - The README did not say why stability, start-up and the passives
+       crossing are absent.
+     - a promise no row checks
+     - The README says that the macro has no feedback amplifier, no
+       self-biased block and no kit passives.
+     - README, "What the checks cover"
+
+Review of the changes after the first landing
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The only address change under rd (word 5 to 10) is break-before-make,
+       because a rising address bit deselects the old row one stage before
+       the new row is selected. A change where every moving bit falls (word
+       3 to 2) opens both rows together.
+     - hides a read contention
+     - A gate counts as open while rwl is above vdd/2 or rwl_b below it. The
+       read bench prints the time both rows are open and the bit_out dip,
+       with the change from word 3 to 2.
+     - read_overlap and read_dip at five corners
+   * - 14
+     - The double-select fault patched ip/sram16x16.spi, which a decoder
+       bench never reads, and the checkerboard writes equal data into rows
+       6 and 14.
+     - breaks CI
+     - The decoder is one generated subcircuit (ip/decoder.spi) used by the
+       top level and the one-hot bench, and the patch moved there.
+     - fault row6_double_select on decoder_one_hot
+   * - 15
+     - With the column drawn, every bench simulates its extraction, so a
+       patch to ip/bitcell.spi reaches no simulation.
+     - breaks CI
+     - The bulk fault moved to the row decoder, which stays schematic.
+     - fault rowdec_pmos_bulk on standby_leakage
+   * - 16
+     - A fault aimed at a read row never runs the model, and a slip in a
+       block that the model is fitted from moves the model with the
+       transistors.
+     - wastes a session
+     - A slip in the top-level wiring, aimed at model_agreement_slow.
+     - not built yet: the model-moving fault (model_fault in
+       signoff/pending)
+   * - 17
+     - The pattern bench has no corner and can't borrow the model bench's
+       fit, so it would run on stale parameter sets after a resize.
+     - against the specification
+     - The pattern bench fits its own tt parameters with the same code, or
+       the committed sets are rebuilt and compared.
+     - not built yet: model_patterns (pattern_run in signoff/pending)

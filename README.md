@@ -78,6 +78,16 @@ ss, 0.95 V (-40 C) in the same run. A read of zeros started 1 ns after a read of
 among the read bench's cases and stays inside the access figures above.
 Open items and their reasons are listed in `signoff/pending`.
 
+## What the checks cover
+
+The macro contains no feedback amplifier and no self-biased block. The read
+path is static CMOS with keepers, and every bias point is a supply rail, so
+the stability and start-up checks of the specification do not apply. It
+uses no kit resistors or capacitors either, so the crossing of passives
+against transistors does not apply. The crossings that do apply (slow and
+cold, fast and hot at low supply, slow at high supply) are run once outside
+CI and recorded in `doc/crossings.md`.
+
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice
