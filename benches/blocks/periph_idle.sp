@@ -1,7 +1,8 @@
 periph idle current: each block in its idle state on its own supply
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vdd=1.0
+
+* The run folder must hold corner.spi with the .lib line, .temp and .param vdd,
+* and the kit's .spiceinit.
+.include corner.spi
 .include sg13g2_stdcell.spice
 .include ../../ip/sizes.spi
 .include ../../ip/addr_buf.spi
