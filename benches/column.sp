@@ -84,7 +84,7 @@ xl12 wwl0 wwl1 rwl0 rwl1 rwl_b0 rwl_b1 rd_n vdd 0 load_column
 xl13 wwl0 wwl1 rwl0 rwl1 rwl_b0 rwl_b1 rd_n vdd 0 load_column
 xl14 wwl0 wwl1 rwl0 rwl1 rwl_b0 rwl_b1 rd_n vdd 0 load_column
 
-* stored data; .ic takes no parameter, so a one is 0.9 V and the latch
+* stored data; a one is set to 0.9 V, below the lowest supply, and the latch
 * restores the rail
 .ic v(xone.xc0.q)=0.9 v(xone.xc0.q_b)=0 v(xone.xc1.q)=0 v(xone.xc1.q_b)=0.9
 .ic v(xone.xc2.q)=0 v(xone.xc2.q_b)=0.9 v(xone.xc3.q)=0 v(xone.xc3.q_b)=0.9

@@ -189,7 +189,9 @@ were examined.
        access figure.
      - measures the wrong thing
      - One run with a 20 ps largest step compared with the CI step.
-     - STEP_CHECK
+     - read bench at ss, -40 C with ``.tran 200p 75.0037n 0 20p`` on the
+       extracted column: access 1.893 ns at 1.08 V and 2.915 ns at 0.95 V,
+       against 1.884 and 2.928 ns with the CI step (0.5 % and 0.4 %)
    * - R5
      - sizing/caps.sp repeated the sizes of the write driver's delay stage
        and of the read buffer's trip inverter and keeper gate, so a resize

@@ -8,16 +8,16 @@ xdelay1_p1 delay1 bit_in pstack1 vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twic
 xdelay1_p0 pstack1 bit_in vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twice the NMOS for equal edges
 
 * delay stage 2
-xdelay2_n1 delay2 delay1 nstack2 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, stacked to slow and to cut leakage
-xdelay2_n0 nstack2 delay1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, stacked to slow and to cut leakage
-xdelay2_p1 delay2 delay1 pstack2 vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twice the NMOS for equal edges
-xdelay2_p0 pstack2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twice the NMOS for equal edges
+xdelay2_n1 delay2 delay1 nstack2 vss sg13_lv_nmos w=0.15u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
+xdelay2_n0 nstack2 delay1 vss vss sg13_lv_nmos w=0.15u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
+xdelay2_p1 delay2 delay1 pstack2 vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
+xdelay2_p0 pstack2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
 
 * delay stage 3
-xdelay3_n1 delay3 delay2 nstack3 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, stacked to slow and to cut leakage
-xdelay3_n0 nstack3 delay2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, stacked to slow and to cut leakage
-xdelay3_p1 delay3 delay2 pstack3 vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twice the NMOS for equal edges
-xdelay3_p0 pstack3 delay2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ stacked, twice the NMOS for equal edges
+xdelay3_n1 delay3 delay2 nstack3 vss sg13_lv_nmos w=0.15u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
+xdelay3_n0 nstack3 delay2 vss vss sg13_lv_nmos w=0.15u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
+xdelay3_p1 delay3 delay2 pstack3 vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
+xdelay3_p0 pstack3 delay2 vdd vdd sg13_lv_pmos w=0.3u l=0.18u $ stacked, 0.18 um long for a data-hold ratio above 1.5
 
 * delay stage 4
 xdelay4_n1 delay4 delay3 nstack4 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, stacked to slow and to cut leakage

@@ -127,14 +127,14 @@ The budget column keeps the plan where a stage fits and rounds the measured stag
 
 ### Word-line driver size
 
-The size sweep gave:
+The size sweep (benches/sweep.tcl) loads wwl with 16 cells and the extracted 38.4 fF of wire, the load that the sizing uses, and gave:
 
 ```
 signoff sim signoff/sram16x16.toml sweep --corner tt
-sweep.wwl_delay_ratio = 1.0756 (at most 1.05), least delay at 0.63 times the generated size
+sweep.wwl_delay_ratio = 1.0023 (at most 1.05)
 ```
 
-The sweep's deck (benches/sweep.tcl) still loads wwl with 9.6 fF of wire, the 0.15 fF/um estimate, while the sizing uses the extracted 38.4 fF. With the extracted load, periph_timing.sp at ss, 1.08 V, -40 C with dec_wwl scaled in ip/sizes.spi gives the least sel to wwl at the generated size:
+An earlier copy of the sweep that still carried the 9.6 fF wire estimate printed 1.0756. periph_timing.sp at ss, 1.08 V, -40 C with dec_wwl scaled in ip/sizes.spi (before the delay-stage change below) agrees that the generated size is the optimum:
 
 | dec_wwl scale | sel to wwl, ps | wr_i to wwl (row 8), ps | write time, ps | data_hold_ratio |
 |---|---|---|---|---|
@@ -152,13 +152,15 @@ ip/sizes.spi gives the wbl_b path (complement first stage, predriver, driver) a 
 
 A bit_in hold of 0 ns is safe while the data reaches the bit lines well after the word line closes. periph_timing.sp drops wr and switches bit_in on the same edge, in both directions, and prints data_hold_ratio, the least delay from bit_in to wbl or wbl_b at 50 %, over the greater delay from wr to wwl at 10 % of vdd. It must be at least 1.5.
 
-| Corner | Before | After | Data path after, ps | wwl turn-off after, ps | Source |
-|---|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 1.342 | 1.420 | 438 | 308 | periph_timing.sp, data_hold_ratio |
-| ss, 1.08 V, -40 C | 1.393 | 1.430 | 671 | 469 | periph_timing.sp, data_hold_ratio |
-| ss, 1.08 V, 105 C | 1.390 | 1.467 | 703 | 479 | periph_timing.sp, data_hold_ratio |
-| ff, 1.32 V, 105 C | 1.306 | 1.431 | 328 | 230 | periph_timing.sp, data_hold_ratio |
-| sf, 0.95 V, -40 C | 1.352 | 1.444 | 760 | 526 | periph_timing.sp, data_hold_ratio |
-| fs, 1.05 V, 105 C | 1.370 | 1.449 | 610 | 421 | periph_timing.sp, data_hold_ratio |
+The true path (bit_in to wbl) sets the ratio at every corner. With the split complement branch the ratio stayed between 1.42 and 1.47, so the write driver's second and third delay stages were drawn 0.18 um long. The last column is that design.
 
-The true path (bit_in to wbl) sets the ratio at every corner. The data arrives 99 to 233 ps after the word line has closed, and the written cells keep their data (row0_held_v, row8_held_v), but the ratio stays under 1.5 at every corner. To reach 1.5 the true data path needs 2 to 6 % more delay, at most 33 ps (ss, -40 C).
+| Corner | Before | Split branch | Data path, ps | wwl turn-off, ps | With 0.18 um delay stages | Source |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 1.342 | 1.420 | 518 | 308 | 1.672 | periph_timing.sp, data_hold_ratio |
+| ss, 1.08 V, -40 C | 1.393 | 1.430 | 758 | 469 | 1.615 | periph_timing.sp, data_hold_ratio |
+| ss, 1.08 V, 105 C | 1.390 | 1.467 | 819 | 479 | 1.710 | periph_timing.sp, data_hold_ratio |
+| ff, 1.32 V, 105 C | 1.306 | 1.431 | 405 | 229 | 1.743 | periph_timing.sp, data_hold_ratio |
+| sf, 0.95 V, -40 C | 1.352 | 1.444 | 859 | 526 | 1.633 | periph_timing.sp, data_hold_ratio |
+| fs, 1.05 V, 105 C | 1.370 | 1.449 | 713 | 421 | 1.695 | periph_timing.sp, data_hold_ratio |
+
+The data and wwl columns are those of the final design (bit_in to wbl falling, wr to wwl0 at 10 %). Every corner now holds the 1.5 ratio, and the write time at ss, 1.08 V, -40 C is unchanged at 0.999 ns, because the address path sets it.

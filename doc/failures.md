@@ -35,6 +35,12 @@ figures come from the block benches under benches/blocks/ on the schematic.
 
 ## Periphery
 
+- **Data-hold ratio under 1.5.** With the drawn bit lines (9.0 and 18.0 fF)
+  and the split complement branch, the write driver's data delay was only
+  1.42 to 1.47 times the wr-to-wwl fall over the corners in
+  benches/blocks/periph_timing.sp. Its second and third delay stages were
+  drawn 0.18 um long, which gave 1.61 at ss, 1.08 V, -40 C and 1.67 at tt.
+
 - **Slow word-line decode and a thin data-hold margin.** The first nand2 of
   the row decoder (0.6/0.45 um) drove the word-line driver at a fan-out of
   about 13. At ss, 1.08 V, -40 C, sel to wwl took 375 ps and the data-hold
@@ -66,9 +72,16 @@ figures come from the block benches under benches/blocks/ on the schematic.
   evaluates the netlist's `.meas` lines a second time after the control
   block, and a `param` measure then fails. The signoff decks use plain
   `.tran` and `.meas` only.
-- **.ic takes no parameter.** `.ic v(q)={vdd}` is a syntax error in ngspice,
-  so stored ones are set to 0.9 V, below the lowest supply, and the latch
-  restores the rail in the first picoseconds.
+- **Cell states lost on the drawn column.** Once the column was simulated
+  as its flat extraction, every `.ic` on `xdut.xcol0.xc5.q` was ignored
+  ("IC on non-existent node"), because the sign-off maps schematic names
+  one level deep only. The bench writer now names the extracted nets
+  (`xdut.xcol0.xc5_q`) itself.
+- **Last step of a fine transient.** With a 20 ps largest step, the read
+  bench stopped with "Timestep too small" at its final time point whenever
+  the stop time was a whole number of 20 ps steps (75.0 ns and 75.1 ns). A
+  stop time of 75.0037 ns ran through. The CI deck keeps its 200 ps step,
+  which the 20 ps run confirmed within 0.5 %.
 - **Whole-macro transients too slow.** With the default sparse solver and
   reltol = 1e-4 the first 25 ns of the function bench took 239 s. KLU with
   the default reltol took 50 s for the same window, so the configuration
