@@ -47,36 +47,88 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit 337a02e on 2026-12-24, a
-fresh clone through `.ci/run` on 8 cores, which took 1,243 s (21 minutes)
-of wall time and ended `SIGNOFF OPEN`. The runs of commits e499185 and
-62c2f40 before it gave the same figures in 1,075 s and 1,304 s. Every figure is from the schematic
-with estimated wire loads; none is from the model or an extracted layout
-yet. Each row's worst case over its corners is given.
+The figures below come from the CI run of commit 9353752 on 2026-12-24, a
+fresh clone through `.ci/run` on 8 cores, which took 908 s (15 minutes) of
+wall time and ended `SIGNOFF OPEN` for `signoff/sram16x16.toml` and
+`SIGNOFF PASS` for `signoff/column.toml`. Every bench that holds the column
+simulates the drawn column's extraction (capacitance only, from
+`build/layout/column.mag`), with the periphery (address and strobe
+buffers, row decoders, write drivers) from its schematic. The hold and
+write margins are taken on the schematic bit cell. No figure comes from the
+model yet. Each row's worst case over its corners is given, and the
+figures are those of `build/signoff/sram16x16/spec/values.csv`.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| read_access_full | at most 4.0 ns | 1.43 ns | ss, 1.08 V, -40 C | schematic | met |
-| read_access_low | at most 14 ns | 2.29 ns | ss, 0.95 V, -40 C | schematic | met |
-| write_time | at most 2.0 ns | 0.85 ns | ss, 1.08 V, -40 C | schematic | met |
+| read_access_full | at most 4.0 ns | 1.94 ns | ss, 1.08 V, 105 C | extracted column | met |
+| read_access_low | at most 14 ns | 2.93 ns | ss, 0.95 V, -40 C | extracted column | met |
+| write_time | at most 2.0 ns | 1.08 ns | ss, 1.08 V, 105 C | extracted column | met |
 | hold_snm | at least 120 mV | 315 mV | ff, 0.95 V, mean - 3 sigma of 40 | schematic | met |
 | write_margin | at least 60 mV | 203 mV | sf, 0.95 V, mean - 3 sigma of 40 | schematic | met |
-| standby_leakage | at most 100 nA | 18.0 nA | tt, 1.0 V, 25 C | schematic | met |
-| cycle_energy | at most 4 pJ | 2.37 pJ | tt, 1.2 V | schematic | met |
-| standby_leakage_hot (stretch) | at most 1000 nA | 2559 nA | ff, 1.0 V, 105 C | schematic | missed, pending |
-| wwl_driver_optimum (stretch) | at most 1.05 | 1.0021 | tt | schematic | met |
-| function_typical | 0 wrong bits | 0 | tt | schematic | met |
-| function_corners | 0 wrong bits | 0 | tt, ss, ff, sf, fs | schematic | met |
+| standby_leakage | at most 100 nA | 16.3 nA | tt, 1.0 V, 25 C | extracted column | met |
+| cycle_energy | at most 4 pJ | 3.53 pJ | tt, 1.2 V | extracted column | met |
+| standby_leakage_hot (stretch) | at most 1000 nA | 1908 nA | ff, 1.0 V, 105 C | extracted column | missed, pending |
+| wwl_driver_optimum (stretch) | at most 1.05 | 1.0023 | tt | schematic | met |
+| function_typical | 0 wrong bits | 0 | tt | extracted column | met |
+| function_corners | 0 wrong bits | 0 | tt, ss, ff, sf, fs | extracted column | met |
+| decoder_one_hot | 0 wrong lines | 0 | tt, ss, ff, sf, fs | schematic | met |
+| read_overlap | at most 400 ps | 181 ps | ss, 1.08 V, -40 C | extracted column | met |
+| read_dip | at most 10 % of vdd | 0.0033 % | ff, 1.32 V, 105 C | extracted column | met |
+| column_read_delay | at most 2.25 ns | 1.85 ns | ss, 0.95 V, -40 C, worst of 10 samples | extracted column | met |
+| column_area (reported) | none | 305.0 um2 | 5.615 x 53.72 um bounding box | drawn column | measured |
 | model_agreement | at most 15 % | none | | model | pending, no model yet |
 | model_agreement_slow | at most 15 % | none | | model | pending, no model yet |
 | model_patterns | 0 wrong reads | none | | model | pending, no model yet |
-| column_area (reported) | none | none | | extracted | pending, no layout yet |
+
+decoder_one_hot, read_overlap and read_dip are the project's own rows.
+read_overlap counts the time that the old and the new row's read gates are
+open together on an address change under rd (a gate is open while rwl is
+above vdd/2 or rwl_b below it). Its 400 ps limit is kept below the read
+buffer's own delay, so a contention on rbl cannot reach bit_out as a full
+pulse, and read_dip shows what does reach it. column_read_delay is the row
+of `signoff/column.toml`, from rwl rising to bit_out on the column alone
+with 10 fixed-seed mismatch samples.
 
 The read bench also prints the read-off time, from rd falling to bit_out
-below 10 % of vdd: at most 1.98 ns at ss, 1.08 V (105 C) and 2.65 ns at
-ss, 0.95 V (-40 C) in the same run. A read of zeros started 1 ns after a read of ones is
-among the read bench's cases and stays inside the access figures above.
+below 10 % of vdd: at most 2.23 ns at ss, 1.08 V (105 C) and 3.04 ns at
+ss, 0.95 V (-40 C) in the same run. A read of zeros started 1 ns after a
+read of ones is among the read bench's cases and stays inside the access
+figures above. A run of the read bench at ss, -40 C with a 20 ps largest
+step in place of 200 ps gave access figures within 0.5 % (see
+`doc/design_review.rst`, R4).
+
+The function bench is the longest run of CI. Each corner ran on one
+thread, while the rest of CI shared the 8 cores:
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| function bench, ngspice elapsed | 709 s | 700 s | 665 s | 687 s | 681 s |
+
+Its time-out of 45 minutes is more than three times the slowest of these.
 Open items and their reasons are listed in `signoff/pending`.
+
+## Column layout
+
+![Column layout, turned on its side with the read buffer on the left](doc/column.png)
+
+`layout/column.tcl` draws the column in Magic from the kit's
+`sg13g2::sg13_lv_nmos_draw` and `sg13_lv_pmos_draw` generators. It reads
+every device size from the block netlists in `ip/`, so the drawing follows
+a resize. The bit cell is drawn once, with the two halves of the 6T core as
+mirror images, so their devices match, and 16 copies are placed with every
+other row mirrored to share the supply rails and their ties. The read
+buffer (trip inverter, gated half keeper, low keeper and output driver) sits
+at the foot. Row lines run on Metal3, the bit lines and supplies on Metal2.
+The bit cell is 5.615 x 3.02 um.
+
+`make rules` runs the project's own check of two of the kit's rules on the
+column's GDS, as given in the kit's *SG13G2 Layout Rules* (Rev 0.4): LU.b
+(every part of an N+ area outside NWell within 20 um of a substrate tie,
+section 7.2.2) and the wide-metal spacing rules of sections 5.16, 5.17 and
+5.25. In the CI run above it found no violation, with the farthest N+ at
+1.46 um from a tie and no line wide enough for a wide-metal rule. The
+layout fault `rbl_via_on_contact` (`tests/faults/column_rbl_via.patch`)
+drops the vias that join the cells' read gates to rbl, and LVS catches it.
 
 ## What the checks cover
 
@@ -91,35 +143,39 @@ CI and recorded in `doc/crossings.md`.
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice
-45, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool, which
-must be installed on the machine. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+45, Magic 8.3, Tcl 8.6 with tcllib, netpbm (for the layout plot) and
+`signoff`, the project's sign-off tool, which must be installed on the
+machine. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
 ```
 make sim     # writes and reads the checkerboard at typical, prints function.errors
-make test    # what CI runs: Tcl tests, rebuilt views, signoff run, pending list
+make test    # what CI runs: Tcl tests, rebuilt views, the drawn column, own rule check, both sign-off configurations, pending list
 ```
 
-`make sim` takes about 13 minutes on one core, because the function bench
-simulates all 3,448 transistors of the macro through 48 writes and 48
-reads. `make test`
-prints `N passed, N failed` for the Tcl tests, then the sign-off's report,
-then the pending list. On 8 cores it takes 18 to 22 minutes, and on 2 cores
-expect about three times that.
+`make sim` takes about 11 minutes on one core, because the function bench
+simulates the whole macro through 32 writes and 32 reads. `make test`
+prints `N passed, N failed` for the Tcl tests, draws the column
+(`make layout`), runs the project's own LU.b and wide-metal spacing check on
+its GDS (`make rules`), then runs `signoff run` on `signoff/sram16x16.toml`
+and `signoff/column.toml`, and prints the pending list. On 8 cores it takes about 15 minutes, and on 2 cores expect about three
+times that.
 
-Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`,
-`make benches` (regenerate the top level and the whole-macro decks),
-`make signoff` and `make sweep` (the wwl driver size sweep).
+Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`
+(the decoder and the top level), `make benches` (the whole-macro decks),
+`make layout`, `make rules`, `make plots` (`doc/column.png`), `make
+signoff` and `make sweep` (the wwl driver size sweep).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written subcircuit per block; `sizes.spi` and `sram16x16.spi` are generated by `sizing/gen_sizes.tcl` and `ip/gen/sram16x16.tcl` |
+| ip/ | one hand-written subcircuit per block; `sizes.spi` is generated by `sizing/gen_sizes.tcl`, and `decoder.spi` and `sram16x16.spi` by `ip/gen/sram16x16.tcl` |
+| layout/ | `column.tcl` draws the column in Magic from the kit's sg13_lv generators; `rules.tcl` and `plot.tcl` read its GDS |
 | sizing/ | logical-effort library, capacitance deck and size generator |
-| benches/ | signoff decks; `function`, `read`, `write`, `leakage` and `energy` are generated by `benches/gen/benches.tcl`, `margins.sp` is hand-written, `sweep.tcl` is a command bench |
+| benches/ | signoff decks; `function`, `onehot`, `read`, `write`, `leakage` and `energy` are generated by `benches/gen/benches.tcl`, `margins.sp`, `column.sp` and `keeper.sp` are hand-written, `sweep.tcl` is a command bench |
 | benches/blocks/ | block benches run by hand outside CI |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the macro's and the column's sign-off configurations, the locked limits and the pending list |
 | tests/ | Tcl tests; `tclsh tests/all.tcl` runs them all |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, periphery budgets, crossings and the column plot |
