@@ -20,6 +20,12 @@ other block is simulated from its schematic. The bit cell margins are taken
 on the schematic bit cell. Runs are left under `build/crossings/`, one folder
 for each command.
 
+After these runs the write driver's second and third delay stages were
+drawn 0.18 um long (see `doc/failures.md`). The write bench at (a), (b) and
+(c) and the leakage bench at (b) were run again on commit 2312e0b with the
+same commands, and gave the same write times to the picosecond and 1857 nA
+in place of 1856 nA.
+
 The macro has no kit passives, so there is no crossing of passives against
 transistors.
 
