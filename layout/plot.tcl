@@ -98,21 +98,8 @@ proc plot::ppm {flat size {turn 0}} {
     set blank [string repeat [binary format cu3 $background] $width]
     set active {}
     set next 0
-    set total [llength $spans]
     for {set row 0} {$row < $height} {incr row} {
-        set kept {}
-        foreach span $active {
-            if {[lindex $span 1] > $row} {
-                lappend kept $span
-            }
-        }
-        set active $kept
-        while {$next < $total && [lindex $spans $next 0] <= $row} {
-            if {[lindex $spans $next 1] > $row} {
-                lappend active [lindex $spans $next]
-            }
-            incr next
-        }
+        set active [region::advance $spans next $active $row]
         if {![llength $active]} {
             append data $blank
             continue

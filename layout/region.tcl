@@ -63,6 +63,27 @@ proc region::normalize {rects} {
     boolean or $rects {}
 }
 
+# Step a sweep to position: keep the active intervals {start end ...} that end
+# after it and add those of the start-sorted items that begin by it. The
+# variable nextVar holds the index of the first item not yet added.
+proc region::advance {items nextVar active position} {
+    upvar 1 $nextVar next
+    set kept {}
+    foreach item $active {
+        if {[lindex $item 1] > $position} {
+            lappend kept $item
+        }
+    }
+    set total [llength $items]
+    while {$next < $total && [lindex $items $next 0] <= $position} {
+        if {[lindex $items $next 1] > $position} {
+            lappend kept [lindex $items $next]
+        }
+        incr next
+    }
+    return $kept
+}
+
 # Combine two regions: op is or, and, or not (a and not b).
 proc region::boolean {op a b} {
     set items {}
@@ -89,26 +110,13 @@ proc region::boolean {op a b} {
     set open {}
     set previous {}
     set next 0
-    set total [llength $items]
     set active {}
     for {set k 0} {$k < [llength $ys] - 1} {incr k} {
         set low [lindex $ys $k]
         set high [lindex $ys [expr {$k + 1}]]
 
         # update the rectangles that span this slab
-        set kept {}
-        foreach item $active {
-            if {[lindex $item 1] > $low} {
-                lappend kept $item
-            }
-        }
-        set active $kept
-        while {$next < $total && [lindex $items $next 0] <= $low} {
-            if {[lindex $items $next 1] > $low} {
-                lappend active [lindex $items $next]
-            }
-            incr next
-        }
+        set active [advance $items next $active $low]
 
         # sweep the slab in x
         set events {}
