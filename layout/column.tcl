@@ -2,36 +2,25 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+source [file join $root sizing gen_sizes.tcl]
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Width and length in um of one device of a block netlist in ip/, so that the
 # drawing follows a resize. A size in braces is a parameter of ip/sizes.spi.
 proc netlist_size {file device} {
     global root
-    set channel [open [file join $root ip $file]]
-    set text [read $channel]
-    close $channel
-    set channel [open [file join $root ip sizes.spi]]
-    set sizes [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[lindex $line 0] ne $device} { continue }
-        set size {}
-        foreach key {w l} {
-            if {![regexp "\\s$key=(\\S+)" $line -> value]} {
-                error "ip/$file: $device has no $key"
-            }
-            if {[regexp {^\{(\w+)\}$} $value -> name]} {
-                if {![regexp "\\m$name=(\\S+)" $sizes -> value]} {
-                    error "ip/sizes.spi: no parameter $name"
-                }
-            }
-            if {![regexp {^([0-9.]+)u$} $value -> number]} {
-                error "ip/$file: $device has $key=$value, not a size in um"
-            }
-            lappend size $number
-        }
-        return $size
+    set map {}
+    foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} [read_text [file join $root ip sizes.spi]]] {
+        lappend map "\{$name\}" $value
     }
-    error "ip/$file: no device $device"
+    set text [string map $map [read_text [file join $root ip $file]]]
+    return [gen_sizes::device_size $text $device ip/$file]
 }
 
 # the drawn devices: name here, netlist, device there
