@@ -58,7 +58,6 @@ sweep:
 	signoff sim $(CONFIG) sweep --corner tt
 
 # the project's own LU.b and wide-metal spacing check, and the layout plot
-
 rules: layout
 	$(TCLSH) layout/rules.tcl $(COLUMN_GDS) column
 

@@ -83,9 +83,10 @@ figures are those of `build/signoff/sram16x16/spec/values.csv`.
 decoder_one_hot, read_overlap and read_dip are the project's own rows.
 read_overlap counts the time that the old and the new row's read gates are
 open together on an address change under rd (a gate is open while rwl is
-above vdd/2 or rwl_b below it). Its 400 ps limit is kept below the read
-buffer's own delay, so a contention on rbl cannot reach bit_out as a full
-pulse, and read_dip shows what does reach it. column_read_delay is the row
+above vdd/2 or rwl_b below it). Its 400 ps limit stays below the read
+buffer's 0.55 ns at ss, 1.08 V, -40 C (`doc/budget.md`), so a contention on
+rbl there cannot reach bit_out as a full pulse, and read_dip shows what does
+reach bit_out at every corner. column_read_delay is the row
 of `signoff/column.toml`, from rwl rising to bit_out on the column alone
 with 10 fixed-seed mismatch samples.
 
