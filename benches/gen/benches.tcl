@@ -365,14 +365,7 @@ proc read_bench {} {
                         lappend access a$tag
                     } else {
                         # a held bit: how far bit_out leaves its rail
-                        set range "from=[format %.3fn $time] to=[format %.3fn $window_end]"
-                        if {$new_bit} {
-                            lappend lines ".meas tran m$tag min $node $range"
-                            lappend lines ".meas tran d$tag param='max(vdd - m$tag, 0)'"
-                        } else {
-                            lappend lines ".meas tran m$tag max $node $range"
-                            lappend lines ".meas tran d$tag param='max(m$tag, 0)'"
-                        }
+                        lappend lines {*}[measure::dip $tag $node $new_bit $time $window_end]
                         lappend dip d$tag
                     }
                 }
@@ -382,18 +375,11 @@ proc read_bench {} {
             lappend checks [list [expr {$window_end - 0.1}] $new "end of event $i, word $next"]
         }
 
-        # time that the old and the new row are open together; a row is open
-        # while rwl is above mid-rail or rwl_b below it
+        # time that the old and the new row are open together
         if {$action eq "addr" && $rd} {
-            set old_row "v(xdut.rwl$address)"
-            set old_row_b "v(xdut.rwl_b$address)"
-            set new_row "v(xdut.rwl$next)"
-            set new_row_b "v(xdut.rwl_b$next)"
-            lappend lines [measure::crossing c${i}_n $old_row vdd/2 fall $after]
-            lappend lines [measure::crossing c${i}_p $old_row_b vdd/2 rise $after]
-            lappend lines [measure::crossing n${i}_n $new_row vdd/2 rise $after]
-            lappend lines [measure::crossing n${i}_p $new_row_b vdd/2 fall $after]
-            lappend lines ".meas tran ov$i param='max(max(c${i}_n, c${i}_p) - min(n${i}_n, n${i}_p), 0)'"
+            set old_row [list v(xdut.rwl$address) v(xdut.rwl_b$address)]
+            set new_row [list v(xdut.rwl$next) v(xdut.rwl_b$next)]
+            lappend lines {*}[measure::overlap $i $old_row $new_row $after]
             lappend overlap ov$i
         }
         set address $next

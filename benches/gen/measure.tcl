@@ -52,3 +52,45 @@ proc measure::wrong_bits {name checks bits node} {
     lappend lines ".meas tran $name param='s[expr {$index - 1}]'"
     return $lines
 }
+
+# Time that an old and a new row are open together, as ov$index. A row is open
+# while rwl is above vdd/2 or rwl_b below it; old and new: {rwl rwl_b}.
+proc measure::overlap {index old new after_ns} {
+    if {[llength $old] != 2 || [llength $new] != 2} {
+        error "overlap $index: each row needs an rwl and an rwl_b node"
+    }
+    if {![string is double -strict $after_ns]} {
+        error "overlap $index: start time '$after_ns' is not a number"
+    }
+    lassign $old old_rwl old_rwl_b
+    lassign $new new_rwl new_rwl_b
+    set closed "max(c${index}_n, c${index}_p)"
+    set opened "min(n${index}_n, n${index}_p)"
+    return [list \
+        [measure::crossing c${index}_n $old_rwl vdd/2 fall $after_ns] \
+        [measure::crossing c${index}_p $old_rwl_b vdd/2 rise $after_ns] \
+        [measure::crossing n${index}_n $new_rwl vdd/2 rise $after_ns] \
+        [measure::crossing n${index}_p $new_rwl_b vdd/2 fall $after_ns] \
+        ".meas tran ov$index param='max($closed - $opened, 0)'"]
+}
+
+# How far a held bit leaves its rail between two times, as d$tag; held is the
+# level of the bit, 1 or 0
+proc measure::dip {tag node held from_ns to_ns} {
+    if {$held ni {0 1}} {
+        error "dip $tag: held level '$held' is not 0 or 1"
+    }
+    foreach time [list $from_ns $to_ns] {
+        if {![string is double -strict $time]} {
+            error "dip $tag: time '$time' is not a number"
+        }
+    }
+    if {$to_ns <= $from_ns} {
+        error "dip $tag: window ends at $to_ns ns, not after its start at $from_ns ns"
+    }
+    set range "from=[format %.3fn $from_ns] to=[format %.3fn $to_ns]"
+    if {$held} {
+        return [list ".meas tran m$tag min $node $range" ".meas tran d$tag param='max(vdd - m$tag, 0)'"]
+    }
+    return [list ".meas tran m$tag max $node $range" ".meas tran d$tag param='max(m$tag, 0)'"]
+}
