@@ -1,0 +1,24 @@
+// Hand-written test case for the model at tt, 1.2 V, 25 C, not fitted
+// Delays in ns
+
+// read path
+`define SRAM16X16_T_RD_STROBE 0.10
+`define SRAM16X16_T_RD_GATE 0.20
+`define SRAM16X16_T_ADDR_BUF 0.12
+`define SRAM16X16_T_READ_DECODE 0.35
+`define SRAM16X16_T_RBL_RISE 0.30
+`define SRAM16X16_T_RBL_FALL 0.25
+`define SRAM16X16_T_OUT_RISE 0.15
+`define SRAM16X16_T_OUT_FALL 0.12
+`define SRAM16X16_T_READ_OFF 0.9
+`define SRAM16X16_T_RD_LOW_MIN 1.0
+
+// write path
+`define SRAM16X16_T_WR_STROBE 0.10
+`define SRAM16X16_T_WR_GATE 0.18
+`define SRAM16X16_T_WRITE_DECODE 0.33
+`define SRAM16X16_T_FLIP 0.10
+`define SRAM16X16_T_WWL_OFF 0.20
+`define SRAM16X16_T_WR_MIN 0.35
+`define SRAM16X16_T_SETUP 0.25
+`define SRAM16X16_T_HOLD 0.0
