@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sram16x16.toml
 CONFIGS := $(CONFIG) signoff/column.toml
 
-.PHONY: all sizes netlist benches generated rebuilt layout tests test sim signoff sweep rules plots clean
+.PHONY: all sizes netlist benches generated rebuilt layout tests test sim signoff sweep model rules plots clean
 
 all: generated
 
@@ -56,6 +56,10 @@ signoff: rebuilt layout
 
 sweep:
 	signoff sim $(CONFIG) sweep --corner tt
+
+# timed model parameter sets, fitted at each supply range, corner and temperature
+model: rebuilt layout
+	$(TCLSH) model/params.tcl model/params
 
 # the project's own LU.b and wide-metal spacing check, and the layout plot
 rules: layout

@@ -3,8 +3,7 @@ Design review
 
 The plan was read against the specification before any design work, and
 again later by a second reading. Each finding below is kept with its failing
-case, its severity, the fix and the test or run that covers it. "Not built
-yet" names the part that will carry the test.
+case, its severity, the fix and the test or run that covers it.
 
 First review
 ------------
@@ -27,8 +26,8 @@ First review
      - Read-off time and least rd-low time defined and printed; bit_out
        checked at the end of each rd-low interval.
      - read bench (read_off_ns, read of zeros one least rd-low time after a
-       read of ones); function bench rd-low checks; model X window not
-       built yet
+       read of ones); function bench rd-low checks; the model drives X until
+       the read-off time, checked by the patterns bench (1 ns rd-low gaps)
    * - 2
      - A word is overwritten when bit_in changes as wr falls, because wbl
        moves before wwl has closed.
@@ -42,13 +41,14 @@ First review
        and ignores X on wr.
      - a case no row reaches
      - Write time and least wr pulse fitted per corner; X rules.
-     - not built yet: the model's self-checking bench in the patterns run
+     - patterns bench (model_patterns): X test with a short wr pulse and X
+       on wr; write-through on every word
    * - 4
      - Model agreement is never judged at ss and 0.95 V, where the 14 ns row
        is judged.
      - a case no row reaches
      - Locked row model_agreement_slow.
-     - not built yet: model_agreement_slow
+     - model_agreement_slow, ss at 1.08 and 0.95 V, -40 and 105 C
    * - 5
      - A longer NMOS leaks more in this kit, so lengthening off devices
        raises standby.
@@ -61,8 +61,8 @@ First review
        the later of them, about 13 % of read access.
      - puts a binding row at its limit
      - access = max(strobe, decode) + rwl + rbl + output, each term fitted.
-     - not built yet: model_agreement with strobe-late and address-late
-       cases (the read bench already has both)
+     - model_agreement and model_agreement_slow, judged on the worse of the
+       strobe-late and the address-late access of the read bench
    * - 7
      - A function bench with a 10 ps step costs 15 to 35 minutes a corner.
      - CI over its time
@@ -93,13 +93,13 @@ First review
        counted twice.
      - measures the wrong thing
      - Each wire estimate sits in the block whose layout holds it.
-     - read and write rows on the schematic now; again on the drawn column
-       (not built yet) with its LVS
+     - read and write rows on the drawn column's extraction, with its LVS
+       (signoff/column.toml)
    * - 12
      - No bench prints column.area_um2.
      - not a fault
      - None: the sign-off takes the area from the drawn column.
-     - column_area, not built yet
+     - column_area
 
 Second review
 -------------
@@ -137,8 +137,8 @@ Second review
      - a case no row reaches
      - The model's word goes X where bit_in changes inside the measured
        setup or hold window around wr's fall.
-     - not built yet: the model's self-checking bench, with a case on each
-       side of the setup limit
+     - patterns bench (model_patterns): bit_in moved inside the setup time
+       and exactly at the setup limit and at wr's fall
 
 Review of the first landing
 ---------------------------
@@ -260,12 +260,13 @@ Review of the changes after the first landing
        transistors.
      - wastes a session
      - A slip in the top-level wiring, aimed at model_agreement_slow.
-     - not built yet: the model-moving fault (model_fault in
-       signoff/pending)
+     - fault columns_rd_n_on_wr_n on model_agreement_slow (the columns'
+       rd_n pin on wr_n in ip/sram16x16.spi, which the slice doesn't read)
    * - 17
      - The pattern bench has no corner and can't borrow the model bench's
        fit, so it would run on stale parameter sets after a resize.
      - against the specification
      - The pattern bench fits its own tt parameters with the same code, or
        the committed sets are rebuilt and compared.
-     - not built yet: model_patterns (pattern_run in signoff/pending)
+     - model_patterns: the patterns bench fits its own parameters at tt
+       from the slice, with the fit code of the model bench

@@ -1,0 +1,198 @@
+#!/usr/bin/env tclsh
+# timed model bench
+
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project_root benches model_lib.tcl]
+
+set mode [lindex $argv 0]
+if {$argc != 1 || $mode ni {fit compare patterns}} {
+    puts stderr "usage: model.tcl fit|compare|patterns"
+    exit 2
+}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Run a program in the run folder with its output in a log; any failure
+# stops the bench
+proc run {log args} {
+    global folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$args >& $log} message]
+    cd $here
+    if {$status} {
+        fail "[lindex $args 0] failed ($message); see [file join $folder $log]"
+    }
+    return [read_text [file join $folder $log]]
+}
+
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+set folder [environment SIGNOFF_DIR]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set pdk_root [environment PDK_ROOT]
+set corner [environment SIGNOFF_CORNER]
+set vdd [environment SIGNOFF_VDD]
+set temp [environment SIGNOFF_TEMP]
+set title [format "%s, %.2f V, %s C" $corner $vdd $temp]
+puts "model $mode at $title"
+
+# load the kit's models as signoff does
+file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+set channel [open [file join $folder .spiceinit] a]
+puts $channel "set num_threads=1"
+close $channel
+set env(PDK) ihp-sg13g2
+set stdcell [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set ip [file join $project_root ip]
+
+# ---------------------------------------------------------------- fit
+# the top level's strobe buffers and rd_n wire, as the macro has them
+set top_lines {}
+foreach line [split [read_text [file join $ip sram16x16.spi]] \n] {
+    if {[regexp {^(xsrd|xswr|cw_rd_n) } $line]} {
+        lappend top_lines $line
+    }
+}
+if {[llength $top_lines] != 3} {
+    fail "ip/sram16x16.spi: expected xsrd, xswr and cw_rd_n, found [llength $top_lines] lines"
+}
+
+if {[catch {model::subcircuit [read_text $netlist] column} column_body]} {
+    fail "$netlist: $column_body"
+}
+set includes [list $header $netlist $stdcell [file join $ip sizes.spi] [file join $ip decoder.spi]]
+if {[catch {model::slice_deck $includes $column_body $top_lines} slice]} {
+    fail "slice deck: $slice"
+}
+write_text [file join $folder slice.sp] [dict get $slice text]
+puts "simulating the slice: decoder, strobe buffers, write driver and one extracted column"
+flush stdout
+set log [run slice.log ngspice -b slice.sp]
+set read_events [dict get $slice read_events]
+set write_events [dict get $slice write_events]
+if {[catch {
+    # every crossing must be found, since a .meas on a failed one still prints
+    set names [lsort -unique [concat [model::slice_names $read_events $write_events] \
+        [model::meas_names [dict get $slice text]]]]
+    set times [model::figures $log $names slice.log]
+    model::fit $times $read_events $write_events
+} fitted]} {
+    fail $fitted
+}
+write_text [file join $folder params.svh] [model::parameter_file $fitted "$title" "benches/model.tcl"]
+foreach {name meaning} $model::parameters {
+    puts [format "  %-15s %7.4f ns  %s" $name [dict get $fitted $name] $meaning]
+}
+puts "wrote [file join $folder params.svh]"
+flush stdout
+
+# compile the model with the fitted parameters and a bench
+proc simulate_model {bench top log} {
+    global folder project_root
+    run $top.compile.log iverilog -g2012 -o $top.vvp -s $top params.svh \
+        [file join $project_root model sram16x16.sv] $bench
+    return [run $log vvp -n $top.vvp]
+}
+
+switch $mode {
+    fit {
+        puts [format "read_rise_ns = %.4f" [model::read_access $fitted rise]]
+        puts [format "read_fall_ns = %.4f" [model::read_access $fitted fall]]
+        puts [format "write_ns = %.4f" [model::write_time $fitted]]
+        puts [format "read_off_ns = %.4f" [dict get $fitted T_READ_OFF]]
+        puts [format "wr_min_ns = %.4f" [dict get $fitted T_WR_MIN]]
+        puts [format "setup_ns = %.4f" [dict get $fitted T_SETUP]]
+        puts [format "hold_ns = %.4f" [dict get $fitted T_HOLD]]
+    }
+    patterns {
+        set output [simulate_model [file join $project_root benches patterns.sv] patterns patterns.log]
+        puts $output
+        if {[catch {model::figures $output {wrong_reads x_misses errors} patterns.log} counts]} {
+            fail $counts
+        }
+    }
+    compare {
+        # committed parameter set of this point, where make model writes one
+        set committed [file join $project_root model params [model::set_name $corner $vdd $temp].svh]
+        if {[file isfile $committed]} {
+            if {[catch {model::read_parameter_file [read_text $committed] $committed} values]} {
+                fail $values
+            }
+            puts [format "params_drift_ps = %.2f" [model::drift_ps [dict map {name value} $fitted {format %.4f $value}] $values]]
+        } else {
+            puts "no committed parameter set for this point"
+        }
+
+        # model on the read bench's stimulus
+        if {[catch {model::read_case [read_text [file join $project_root benches read.sp]]} case]} {
+            fail $case
+        }
+        write_text [file join $folder read_case.sv] [model::read_testbench $case]
+        set output [simulate_model read_case.sv read_case read_case.log]
+        if {[catch {model::event_access $output [dict get $case events]} model_events]} {
+            fail "read_case.log: $model_events"
+        }
+
+        # transistors on the same stimulus
+        set deck [model::macro_read [read_text [file join $project_root benches read.sp]] \
+            [list $header $netlist $stdcell] $ip {column rowdec addr_buf strobe_buf write_drv}]
+        write_text [file join $folder read.sp] $deck
+        puts "simulating the whole macro's read"
+        flush stdout
+        set log [run read.log ngspice -b read.sp]
+        set access [dict get $case access]
+        set names [lsort -unique [concat {*}[dict values $access] [model::meas_names $deck]]]
+        if {[catch {model::figures $log $names read.log} values]} {
+            fail $values
+        }
+        set macro_events {}
+        dict for {event items} $access {
+            dict set macro_events $event [expr {[model::worst $values $items] * 1e9}]
+        }
+
+        foreach event [dict get $case events] {
+            lassign $event index time action word
+            if {![dict exists $macro_events $index]} { continue }
+            puts [format "  event %d at %5.1f ns, %-7s word %2d: model %.4f ns, transistors %.4f ns" \
+                $index $time $action $word [dict get $model_events $index] [dict get $macro_events $index]]
+        }
+        set model_kinds [model::access_by_kind [dict get $case events] $model_events]
+        set macro_kinds [model::access_by_kind [dict get $case events] $macro_events]
+        puts [format "strobe_access_ns = %.4f" [dict get $model_kinds strobe]]
+        puts [format "macro_strobe_access_ns = %.4f" [dict get $macro_kinds strobe]]
+        puts [format "address_access_ns = %.4f" [dict get $model_kinds address]]
+        puts [format "macro_address_access_ns = %.4f" [dict get $macro_kinds address]]
+        puts [format "read_error_pct = %.3f" [model::error_pct $model_kinds $macro_kinds]]
+    }
+}
