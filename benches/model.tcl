@@ -145,7 +145,8 @@ switch $mode {
     compare {
         # committed parameter set of this point, where make model writes one
         set committed [file join $project_root model params [model::set_name $corner $vdd $temp].svh]
-        if {[file isfile $committed]} {
+        set here [list $corner $vdd $temp]
+        if {[file isfile $committed] && [model::same_point [model::set_point [read_text $committed] $committed] $here]} {
             if {[catch {model::read_parameter_file [read_text $committed] $committed} values]} {
                 fail $values
             }

@@ -614,7 +614,8 @@ proc model::slice_deck {includes column_body top_lines} {
         lappend lines [format ".ic v(xcol.xc%d_q)=%s v(xcol.xc%d_q_b)=%s" $row [expr {$bit ? 0.9 : 0}] $row [expr {$bit ? 0 : 0.9}]]
     }
 
-    lappend lines "" ".options reltol=1e-4" [format ".tran 20p %.1fn" $stop]
+    # ngspice can stop on its last step when the stop time is a whole number of steps
+    lappend lines "" ".options reltol=1e-4" [format ".tran 20p %.4fn" [expr {$stop + 0.0037}]]
     lappend lines ".save v(addr0) v(addr1) v(addr2) v(addr3) v(rd) v(wr) v(bit_in) v(rd_i) v(wr_i) v(bit_out) v(xcol.rbl) v(wbl) v(wbl_b)"
     lappend lines "" {*}$measures ".end"
     return [dict create text "[join $lines \n]\n" read_events $read_events write_events $write_events]
@@ -814,6 +815,21 @@ proc model::set_name {corner vdd temp} {
     set range [expr {$vdd >= 1.08 - 1e-6 ? "full" : "low"}]
     set rounded [expr {round($temp)}]
     return ${range}_${corner}_[expr {$rounded < 0 ? "m[expr {-$rounded}]" : $rounded}]
+}
+
+# Corner, supply and temperature of a parameter file, from its title line
+proc model::set_point {text source} {
+    set title [lindex [split $text \n] 0]
+    if {![regexp {^// sram16x16 timing, (\w+), ([0-9.]+) V, (-?[0-9.]+) C$} $title -> corner vdd temp]} {
+        error "$source: no corner, supply and temperature in \"$title\""
+    }
+    return [list $corner $vdd $temp]
+}
+
+proc model::same_point {first second} {
+    lassign $first corner_a vdd_a temp_a
+    lassign $second corner_b vdd_b temp_b
+    return [expr {$corner_a eq $corner_b && abs($vdd_a - $vdd_b) < 0.005 && abs($temp_a - $temp_b) < 0.5}]
 }
 
 # Values of a parameter file

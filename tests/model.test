@@ -361,6 +361,16 @@ test parameter-file-round-trip {a written set reads back} -body {
     lsort -stride 2 [rounded [model::read_parameter_file [model::parameter_file $full_set tt test] set]]
 } -result [lsort -stride 2 [rounded $full_set]]
 
+test set-point {a set's title gives its corner, supply and temperature} -body {
+    set point [model::set_point [model::parameter_file $full_set "ss, 0.95 V, -40.0 C" test] set]
+    list $point [model::same_point $point {ss 0.95 -40}] [model::same_point $point {ss 1.08 -40}] \
+        [model::same_point $point {tt 0.95 -40}] [model::same_point $point {ss 0.95 105}]
+} -result {{ss 0.95 -40.0} 1 0 0 0}
+
+test set-point-garbled {a set without its title line fails} -body {
+    model::set_point "`define SRAM16X16_T_FLIP 0.1\n" set
+} -returnCodes error -result {set: no corner, supply and temperature in "`define SRAM16X16_T_FLIP 0.1"}
+
 test parameter-file-garbled {a define without a number fails} -body {
     model::read_parameter_file "`define SRAM16X16_T_FLIP  fast  // x\n" set
 } -returnCodes error -result {set: garbled line: `define SRAM16X16_T_FLIP  fast  // x}

@@ -86,3 +86,8 @@ figures come from the block benches under benches/blocks/ on the schematic.
   reltol = 1e-4 the first 25 ns of the function bench took 239 s. KLU with
   the default reltol took 50 s for the same window, so the configuration
   uses `method=gear klu`.
+- **Model slice stopped at its end.** The timed model's slice deck (20 ps
+  largest step, 88 ns) stopped with "Timestep too small" at 88 ns at ss,
+  0.95 V, -40 C, the same trap as the read bench's fine run. reltol = 1e-4
+  let it through there, and the stop time now lies 3.7 ps past a whole
+  number of steps as well.
