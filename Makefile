@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sram16x16.toml
 CONFIGS := $(CONFIG) signoff/column.toml
 
-.PHONY: all sizes netlist benches generated rebuilt layout tests test sim signoff sweep rules plots clean
+.PHONY: all sizes netlist benches generated rebuilt layout tests test sim signoff sweep rules plots plot-runs plot-draw clean
 
 all: generated
 
@@ -61,8 +61,39 @@ sweep:
 rules: layout
 	$(TCLSH) layout/rules.tcl $(COLUMN_GDS) column
 
-plots: layout
+# Read access and hold butterfly runs behind the plots, every call at once on
+# one core each; a read call runs its three temperatures in turn.
+PLOT_FULL := ss_1.08 tt_1.2 ff_1.32
+PLOT_LOW := ss_0.95 tt_1.0 ff_1.05
+PLOT_HOLD_VDD := 0.95
+
+plot-runs: layout
+	rm -rf build/plots && mkdir -p build/plots
+	pids=""; \
+	for run in $(PLOT_FULL) $(PLOT_LOW); do \
+	    echo "plots: read at $${run%_*}, $${run#*_} V, -40 25 105 C"; \
+	    signoff sim $(CONFIG) read --corner $${run%_*} --at vdd=$${run#*_} --at temp=-40,25,105 -j 1 \
+	        --out build/plots/read_$$run >build/plots/read_$$run.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "plots: butterfly at tt, $(PLOT_HOLD_VDD) V, nominal and 40 samples"; \
+	signoff sim $(CONFIG) butterfly --corner tt --at vdd=$(PLOT_HOLD_VDD) -j 1 \
+	    --out build/plots/butterfly >build/plots/butterfly.log 2>&1 & pids="$$pids $$!"; \
+	signoff sim $(CONFIG) butterfly --corner tt --at vdd=$(PLOT_HOLD_VDD) --samples 40 -j 1 \
+	    --out build/plots/butterfly_samples >build/plots/butterfly_samples.log 2>&1 & pids="$$pids $$!"; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then tail -n 3 build/plots/*.log; echo "plots: a run failed" >&2; fi; \
+	exit $$status
+
+# redraw from build/plots and the drawn column, without simulating
+plot-draw:
 	$(TCLSH) layout/plot.tcl $(COLUMN_GDS) column doc/column.png -turn
+	$(TCLSH) benches/plots.tcl access doc/read_access_temperature.png \
+	    -range "Full speed, 1.08 to 1.32 V" $(PLOT_FULL:%=build/plots/read_%) \
+	    -range "Low power, 0.95 to 1.05 V" $(PLOT_LOW:%=build/plots/read_%)
+	$(TCLSH) benches/plots.tcl butterfly doc/hold_butterfly.png build/plots/butterfly build/plots/butterfly_samples 40
+
+plots: plot-runs
+	$(MAKE) plot-draw
 
 clean:
 	rm -rf build

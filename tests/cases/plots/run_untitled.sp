@@ -1,0 +1,2 @@
+hold butterfly
+.include ip/bitcell.spi

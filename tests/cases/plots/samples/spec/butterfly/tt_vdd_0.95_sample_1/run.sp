@@ -1,0 +1,1 @@
+* run at tt, 0.95 V, 25 C

@@ -144,7 +144,8 @@ CI and recorded in `doc/crossings.md`.
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice
-45, Magic 8.3, Tcl 8.6 with tcllib, netpbm (for the layout plot) and
+45, Magic 8.3, Tcl 8.6 with tcllib, netpbm (for the layout plot), gnuplot
+(Debian package gnuplot-nox, for the bench plots) and
 `signoff`, the project's sign-off tool, which must be installed on the
 machine. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -165,8 +166,16 @@ times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`
 (the decoder and the top level), `make benches` (the whole-macro decks),
-`make layout`, `make rules`, `make plots` (`doc/column.png`), `make
+`make layout`, `make rules`, `make plots` (below), `make
 signoff` and `make sweep` (the wwl driver size sweep).
+
+`make plots` runs the read bench at ss, tt and ff in both supply ranges at
+-40, 25 and 105 C, and `benches/butterfly.sp` at tt, 0.95 V for the nominal
+cell and 40 samples, all calls at once on one core each under
+`build/plots/`. It then draws `doc/read_access_temperature.png`,
+`doc/hold_butterfly.png` and `doc/column.png`, and took 8 minutes on
+8 cores. `make plot-draw` redraws them from `build/plots/` without
+simulating.
 
 ## Layout of the repository
 
