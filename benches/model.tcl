@@ -3,6 +3,9 @@
 
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project_root benches model_lib.tcl]
+source [file join $project_root benches command_lib.tcl]
+namespace import command::*
+set command::name model
 
 set mode [lindex $argv 0]
 if {$argc != 1 || $mode ni {fit compare patterns}} {
@@ -10,32 +13,10 @@ if {$argc != 1 || $mode ni {fit compare patterns}} {
     exit 2
 }
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; run this bench through signoff"
-    }
-    return $::env($name)
 }
 
 # Run a program in the run folder with its output in a log; any failure
@@ -68,11 +49,7 @@ set title [format "%s, %.2f V, %s C" $corner $vdd $temp]
 puts "model $mode at $title"
 
 # load the kit's models as signoff does
-file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-set channel [open [file join $folder .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-set env(PDK) ihp-sg13g2
+command::kit_models $folder $pdk_root
 set stdcell [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set ip [file join $project_root ip]
 

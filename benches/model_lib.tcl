@@ -472,6 +472,23 @@ proc model::source {name edges} {
     return [list "v_$name in_$name 0 pwl([join $points { }])" "xbuf_$name $name in_$name vdd_tb vss sg13g2_buf_2"]
 }
 
+# Crossings of a write into row: the word line, the flip, and at the wr
+# fall the word line's close and bit_in moving with edge onto both bit lines
+proc model::write_measures {name row time pulse edge} {
+    set after [expr {$time - 0.5}]
+    set lines [list [model::when ${name}_wwl v(wwl$row) rise $after]]
+    lappend lines ".meas tran ${name}_flip when v(xcol.xc${row}_q)=v(xcol.xc${row}_q_b) cross=1 td=[format %.3fn $after]"
+    set off [expr {$time + $pulse - 0.5}]
+    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+    lappend lines [model::when ${name}_wr_off v(wr) fall $off]
+    lappend lines [model::when ${name}_wwl_off v(wwl$row) fall $off]
+    lappend lines [model::when ${name}_wwl_closed v(wwl$row) fall $off 0.1*vdd]
+    lappend lines [model::when ${name}_bit_in v(bit_in) $edge $off]
+    lappend lines [model::when ${name}_wbl v(wbl) $edge $off]
+    lappend lines [model::when ${name}_wbl_b v(wbl_b) $other $off]
+    return $lines
+}
+
 # Deck text and the events that model::fit reads
 proc model::slice_deck {includes column_body top_lines} {
     variable slot
@@ -541,16 +558,8 @@ proc model::slice_deck {includes column_body top_lines} {
     lappend bit_in_edges [list [expr {$time + $pulse}] 0]
     lappend measures [model::when w0_wr v(wr) rise [expr {$time - 0.5}]]
     lappend measures [model::when w0_wr_i v(wr_i) rise [expr {$time - 0.5}]]
-    lappend measures [model::when w0_wwl v(wwl8) rise [expr {$time - 0.5}]]
-    lappend measures ".meas tran w0_flip when v(xcol.xc8_q)=v(xcol.xc8_q_b) cross=1 td=[format %.3fn [expr {$time - 0.5}]]"
+    lappend measures {*}[model::write_measures w0 8 $time $pulse fall]
     lappend write_events [list w0 strobe]
-    set off [expr {$time + $pulse - 0.5}]
-    lappend measures [model::when w0_wr_off v(wr) fall $off]
-    lappend measures [model::when w0_wwl_off v(wwl8) fall $off]
-    lappend measures [model::when w0_wwl_closed v(wwl8) fall $off 0.1*vdd]
-    lappend measures [model::when w0_bit_in v(bit_in) fall $off]
-    lappend measures [model::when w0_wbl v(wbl) fall $off]
-    lappend measures [model::when w0_wbl_b v(wbl_b) rise $off]
 
     # address-late write of a zero into row 7, addr and wr together
     set time [expr {$time + $pulse + 5.0}]
@@ -559,16 +568,8 @@ proc model::slice_deck {includes column_body top_lines} {
     lappend wr_edges [list $time 1] [list [expr {$time + $pulse}] 0]
     lappend bit_in_edges [list [expr {$time + $pulse}] 1]
     lappend measures {*}[model::address_start w1 8 7 $time]
-    lappend measures [model::when w1_wwl v(wwl7) rise [expr {$time - 0.5}]]
-    lappend measures ".meas tran w1_flip when v(xcol.xc7_q)=v(xcol.xc7_q_b) cross=1 td=[format %.3fn [expr {$time - 0.5}]]"
+    lappend measures {*}[model::write_measures w1 7 $time $pulse rise]
     lappend write_events [list w1 address]
-    set off [expr {$time + $pulse - 0.5}]
-    lappend measures [model::when w1_wr_off v(wr) fall $off]
-    lappend measures [model::when w1_wwl_off v(wwl7) fall $off]
-    lappend measures [model::when w1_wwl_closed v(wwl7) fall $off 0.1*vdd]
-    lappend measures [model::when w1_bit_in v(bit_in) rise $off]
-    lappend measures [model::when w1_wbl v(wbl) rise $off]
-    lappend measures [model::when w1_wbl_b v(wbl_b) fall $off]
     set stop [expr {$time + $pulse + 5.0}]
 
     # inputs

@@ -3,6 +3,9 @@
 
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project_root benches sweep_lib.tcl]
+source [file join $project_root benches command_lib.tcl]
+namespace import command::*
+set command::name sweep
 
 # sweep points around the logical-effort size, 0.5x to 2x
 set scales {0.5 0.63 0.794 1.0 1.26 1.587 2.0}
@@ -11,21 +14,6 @@ set le_index 3
 # wwl load: 16 cells and 16 times the 2.40 fF of wwl wire that the drawn column's extraction gives
 set cells 16
 set wire_ff 38.4
-
-proc fail {message} {
-    puts stderr "sweep: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Read every ".param name=value" pair of the sizes file
 proc read_sizes {path} {
@@ -46,13 +34,6 @@ proc read_sizes {path} {
     return $sizes
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; run this bench through signoff"
-    }
-    return $::env($name)
-}
-
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -63,11 +44,7 @@ set le_wp [expr {[string trimright [dict get $sizes dec_wwl_wp] u]}]
 puts "logical-effort wwl driver: wn $le_wn um, wp $le_wp um, at $env(SIGNOFF_CORNER)"
 
 # load the kit's models as signoff does
-file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-set channel [open [file join $folder .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-set env(PDK) ihp-sg13g2
+command::kit_models $folder $pdk_root
 
 # One deck per size. The cells hold q low with wbl low, so no cell flips and
 # the load is the one the sizing measured.

@@ -1,0 +1,38 @@
+# command bench helpers
+
+namespace eval command {
+    namespace export fail read_text environment kit_models
+    variable name bench
+}
+
+proc command::fail {message} {
+    variable name
+    puts stderr "$name: $message"
+    exit 1
+}
+
+proc command::read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc command::environment {variable} {
+    if {![info exists ::env($variable)]} {
+        fail "$variable is not set; run this bench through signoff"
+    }
+    return $::env($variable)
+}
+
+# Load the kit's models in a run folder as signoff does, on one thread
+proc command::kit_models {folder pdk_root} {
+    file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    set ::env(PDK) ihp-sg13g2
+}
