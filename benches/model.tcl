@@ -149,14 +149,23 @@ switch $mode {
         puts "simulating the whole macro's read"
         flush stdout
         set log [run read.log ngspice -b read.sp]
-        set access [dict get $case access]
-        set names [lsort -unique [concat {*}[dict values $access] [model::meas_names $deck]]]
-        if {[catch {model::figures $log $names read.log} values]} {
-            fail $values
+        set starts [lsearch -all -inline -regexp [model::meas_names $deck] {^t\d+(_a\d+)?$}]
+        if {[catch {
+            set values [model::figures $log $starts read.log]
+            model::macro_access $values $case
+        } macro]} {
+            fail "read.log: $macro"
         }
         set macro_events {}
-        dict for {event items} $access {
-            dict set macro_events $event [expr {[model::worst $values $items] * 1e9}]
+        set incomplete 0
+        dict for {event result} $macro {
+            lassign $result access missed
+            dict set macro_events $event $access
+            if {$missed > 0} {
+                puts [format "  event %d: %d bits of the transistors did not read within the event, taken as %.4f ns, a lower bound" \
+                    $event $missed $access]
+                incr incomplete $missed
+            }
         }
 
         foreach event [dict get $case events] {
@@ -171,6 +180,7 @@ switch $mode {
         puts [format "macro_strobe_access_ns = %.4f" [dict get $macro_kinds strobe]]
         puts [format "address_access_ns = %.4f" [dict get $model_kinds address]]
         puts [format "macro_address_access_ns = %.4f" [dict get $macro_kinds address]]
+        puts "incomplete_reads = $incomplete"
         puts [format "read_error_pct = %.3f" [model::error_pct $model_kinds $macro_kinds]]
     }
 }

@@ -863,3 +863,39 @@ proc model::drift_ps {fitted committed} {
     }
     return $worst
 }
+
+# Per-event access of the whole macro's read, in ns, from the read bench's
+# measures. A bit whose output crossing failed, or came after its event
+# ended, did not read within the event, so its access is taken as the
+# event's length, a lower bound, and counted as incomplete. Returns {event {access incomplete}}.
+proc model::macro_access {values case} {
+    set events [dict get $case events]
+    set result {}
+    for {set i 0} {$i < [llength $events]} {incr i} {
+        set index [lindex $events $i 0]
+        if {![dict exists $case access $index]} { continue }
+        set end [expr {$i + 1 < [llength $events] ? [lindex $events [expr {$i + 1}] 1] : [dict get $case stop]}]
+        if {![dict exists $values t$index] || ![string is double -strict [dict get $values t$index]]} {
+            error "no start time t$index for event $index"
+        }
+        set start [expr {[dict get $values t$index] * 1e9}]
+        set worst 0.0
+        set incomplete 0
+        foreach item [dict get $case access $index] {
+            set crossing o[string range $item 1 end]
+            if {[dict exists $values $crossing] && [string is double -strict [dict get $values $crossing]]
+                && [dict exists $values $item] && [string is double -strict [dict get $values $item]]} {
+                set access [expr {[dict get $values $item] * 1e9}]
+            } else {
+                set access Inf
+            }
+            if {$access > $end - $start} {
+                set access [expr {$end - $start}]
+                incr incomplete
+            }
+            set worst [expr {max($worst, $access)}]
+        }
+        dict set result $index [list $worst $incomplete]
+    }
+    return $result
+}

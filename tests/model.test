@@ -307,6 +307,37 @@ test event-access-garbled {a garbled access line fails} -body {
     model::event_access "event 0 access 1.5ns\n" {{0 2.0 rd_rise 5}}
 } -returnCodes error -result {garbled line: event 0 access 1.5ns}
 
+set small_case {
+    events {{0 2.0 rd_rise 5} {1 14.0 addr 10} {2 26.0 addr 5}}
+    access {0 {ae0_0 ae0_1} 1 {ae1_0 ae1_1}}
+    stop 38.0
+}
+
+test macro-access-known {the worst bit of each event, both orders} -body {
+    set values {t0 2.05e-9 oe0_0 3.0e-9 ae0_0 0.95e-9 oe0_1 3.25e-9 ae0_1 1.2e-9
+                t1 14.05e-9 oe1_0 15.5e-9 ae1_0 1.45e-9 oe1_1 15.0e-9 ae1_1 0.95e-9}
+    set result [model::macro_access $values $small_case]
+    lmap index {0 1} {lassign [dict get $result $index] access missed; format "%.3f %d" $access $missed}
+} -result {{1.200 0} {1.450 0}}
+
+test macro-access-incomplete {a bit that never crossed counts as the whole event, a lower bound} -body {
+    set values {t0 2.05e-9 oe0_0 3.0e-9 ae0_0 0.95e-9 oe0_1 failed ae0_1 1
+                t1 14.05e-9 oe1_0 15.5e-9 ae1_0 1.45e-9 ae1_1 0.5e-9}
+    set result [model::macro_access $values $small_case]
+    lmap index {0 1} {lassign [dict get $result $index] access missed; format "%.3f %d" $access $missed}
+} -result {{11.950 1} {11.950 1}}
+
+test macro-access-late {a crossing after the event ended counts as the whole event} -body {
+    set values {t0 2.05e-9 oe0_0 3.0e-9 ae0_0 0.95e-9 oe0_1 30.0e-9 ae0_1 27.95e-9
+                t1 14.05e-9 oe1_0 15.5e-9 ae1_0 1.45e-9 oe1_1 15.0e-9 ae1_1 0.95e-9}
+    set result [model::macro_access $values $small_case]
+    lmap index {0 1} {lassign [dict get $result $index] access missed; format "%.3f %d" $access $missed}
+} -result {{11.950 1} {1.450 0}}
+
+test macro-access-no-start {an event without its start time fails} -body {
+    model::macro_access {t0 2.05e-9 oe0_0 3.0e-9 ae0_0 0.95e-9 t1 failed} $small_case
+} -returnCodes error -result {no start time t1 for event 1}
+
 # ---------------------------------------------------------------- comparison
 set events {{0 2.0 rd_rise 5} {1 14.0 addr 10} {2 26.0 addr 5} {3 38.0 rd_fall 10} {4 39.0 rd_rise 10}}
 

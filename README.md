@@ -169,6 +169,10 @@ and fits the terms (`benches/model_lib.tcl`). Three benches of
 | patterns | fits at tt and runs `benches/patterns.sv` on the model: checkerboard and its inverse, March C- both ways in two backgrounds, write-through on every word, address changes under rd, 1 ns rd-low gaps and one case of each X rule | model_patterns |
 | fit | fits only; `make model` runs it at the 18 points of the committed sets | none |
 
+A bit that the whole macro does not read within its event counts as the
+event's length, a lower bound that the bench prints as such, so a broken
+read still gives a figure, and one that fails.
+
 model_params_current is the project's own row. It compares the committed
 set of the model bench's point with the bench's own fit, so a resize that
 is not followed by `make model` fails CI. The fault
