@@ -270,3 +270,39 @@ Review of the changes after the first landing
        the committed sets are rebuilt and compared.
      - model_patterns: the patterns bench fits its own parameters at tt
        from the slice, with the fit code of the model bench
+
+Findings while building the timed model
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With every column's rd_n pin on wr_n, the whole macro never reads a
+       one at ss, 0.95 V, -40 C. The model bench stopped without a figure,
+       and a fault whose row gives no figure counts as not caught.
+     - breaks CI
+     - A bit that the macro does not read within its event counts as the
+       event's length, a lower bound that the bench prints as such.
+     - fault columns_rd_n_on_wr_n on model_agreement_slow (above 34 % at
+       every point); tests/model.test (macro-access cases)
+   * - M2
+     - ngspice prints a number for a param measure built on a failed
+       crossing, so a missed crossing in the slice could give a wrong term.
+     - measures the wrong thing
+     - The model bench requires every crossing of the slice to be a number.
+     - tests/model.test (meas-names, figures cases); tests/measure.test
+   * - M3
+     - The committed parameter sets are written by make model and would go
+       stale after a resize while every row still passes.
+     - against the specification
+     - The model bench compares its own fit with the committed set of its
+       point.
+     - model_params_current at tt, ss and ff; model_params_current_slow at
+       ss in both ranges at -40 and 105 C

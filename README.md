@@ -47,16 +47,19 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit 9353752 on 2026-12-24, a
-fresh clone through `.ci/run` on 8 cores, which took 908 s (15 minutes) of
-wall time and ended `SIGNOFF OPEN` for `signoff/sram16x16.toml` and
-`SIGNOFF PASS` for `signoff/column.toml`. Every bench that holds the column
-simulates the drawn column's extraction (capacitance only, from
-`build/layout/column.mag`), with the periphery (address and strobe
-buffers, row decoders, write drivers) from its schematic. The hold and
-write margins are taken on the schematic bit cell. No figure comes from the
-model yet. Each row's worst case over its corners is given, and the
-figures are those of `build/signoff/sram16x16/spec/values.csv`.
+The figures below come from the CI run of commit @COMMIT@ on 2026-12-24, a
+fresh clone through `.ci/run` on 8 cores, which took @TIME@ of wall time and
+ended `SIGNOFF OPEN` for `signoff/sram16x16.toml` and `SIGNOFF PASS` for
+`signoff/column.toml`. Every bench that holds the column simulates the drawn
+column's extraction (capacitance only, from `build/layout/column.mag`), with
+the periphery (address and strobe buffers, row decoders, write drivers)
+from its schematic. The hold and write margins are taken on the schematic
+bit cell. The model rows compare the timed model, fitted at each corner
+from a slice with the extracted column, with the whole macro on the
+extracted column. Each row's worst case over its corners is given, and the
+figures are those of `build/signoff/sram16x16/spec/values.csv`. The
+datasheets (`doc/datasheet_full.md` and `doc/datasheet_low.md`) give the
+timing at every corner and temperature of each supply range.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -76,11 +79,14 @@ figures are those of `build/signoff/sram16x16/spec/values.csv`.
 | read_dip | at most 10 % of vdd | 0.0033 % | ff, 1.32 V, 105 C | extracted column | met |
 | column_read_delay | at most 2.25 ns | 1.85 ns | ss, 0.95 V, -40 C, worst of 10 samples | extracted column | met |
 | column_area (reported) | none | 305.0 um2 | 5.615 x 53.72 um bounding box | drawn column | measured |
-| model_agreement | at most 15 % | none | | model | pending, no model yet |
-| model_agreement_slow | at most 15 % | none | | model | pending, no model yet |
-| model_patterns | 0 wrong reads | none | | model | pending, no model yet |
+| model_agreement | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | model against extracted column | met |
+| model_agreement_slow | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | model against extracted column | met |
+| model_patterns | 0 wrong reads | 0 | tt | model | met |
+| model_params_current | at most 1 ps | 0.0 ps | tt, ss, ff | model | met |
+| model_params_current_slow | at most 1 ps | @SLOWDRIFT@ | ss, both ranges, -40 and 105 C | model | met |
 
-decoder_one_hot, read_overlap and read_dip are the project's own rows.
+decoder_one_hot, read_overlap, read_dip, model_params_current and
+model_params_current_slow are the project's own rows.
 read_overlap counts the time that the old and the new row's read gates are
 open together on an address change under rd (a gate is open while rwl is
 above vdd/2 or rwl_b below it). Its 400 ps limit stays below the read
@@ -165,7 +171,7 @@ and fits the terms (`benches/model_lib.tcl`). Three benches of
 
 | Bench | What it does | Rows |
 |---|---|---|
-| model | fits at its corner, runs the model and the whole macro on the read bench's stimulus, and compares the worst strobe-late and address-late access | model_agreement, model_agreement_slow, model_params_current |
+| model | fits at its corner, runs the model and the whole macro on the read bench's stimulus, and compares the worst strobe-late and address-late access | model_agreement, model_agreement_slow, model_params_current, model_params_current_slow |
 | patterns | fits at tt and runs `benches/patterns.sv` on the model: checkerboard and its inverse, March C- both ways in two backgrounds, write-through on every word, address changes under rd, 1 ns rd-low gaps and one case of each X rule | model_patterns |
 | fit | fits only; `make model` runs it at the 18 points of the committed sets | none |
 
@@ -173,9 +179,12 @@ A bit that the whole macro does not read within its event counts as the
 event's length, a lower bound that the bench prints as such, so a broken
 read still gives a figure, and one that fails.
 
-model_params_current is the project's own row. It compares the committed
-set of the model bench's point with the bench's own fit, so a resize that
-is not followed by `make model` fails CI. The fault
+model_params_current and model_params_current_slow are the project's own
+rows. They compare the committed set of the model bench's point with the
+bench's own fit, so a resize that is not followed by `make model` fails CI.
+They check 6 of the 18 committed sets: full_tt_25, full_ss_m40,
+full_ff_105, full_ss_105, low_ss_m40 and low_ss_105. The other 12 are
+written by the same fit and are not compared in CI. The fault
 `columns_rd_n_on_wr_n` wires every column's rd_n pin to wr_n in the top
 level, which the slice does not read. It moves the whole macro's read and
 not the model, so model_agreement_slow catches it.
