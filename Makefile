@@ -28,6 +28,7 @@ rebuilt:
 	$(TCLSH) sizing/gen_sizes.tcl -out build/sizes/sizes.spi
 	$(TCLSH) ip/gen/sram16x16.tcl build/gen
 	$(TCLSH) benches/gen/benches.tcl build/gen/benches
+	$(TCLSH) doc/datasheet.tcl build/doc
 
 # draw the column into build/layout; Magic ends well even when the script fails, so check its GDS
 layout:
@@ -37,6 +38,11 @@ layout:
 
 tests:
 	$(TCLSH) tests/all.tcl
+
+# datasheets of both supply ranges, from the model's parameter sets and doc/results
+.PHONY: datasheets
+datasheets:
+	$(TCLSH) doc/datasheet.tcl doc
 
 # the project's own LU.b and wide-metal spacing check reads this GDS
 COLUMN_GDS ?= build/layout/column.gds
