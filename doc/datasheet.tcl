@@ -44,6 +44,7 @@ set binding {
         macro model_agreement_slow range
         macro model_patterns all
         macro model_params_current range
+        macro model_params_current_slow range
     }
     low {
         macro read_access_low all
@@ -55,6 +56,7 @@ set binding {
         macro model_agreement range
         macro model_agreement_slow range
         macro model_patterns all
+        macro model_params_current_slow range
     }
 }
 
@@ -256,8 +258,12 @@ if {[catch {
         dict set values energy_figure [datasheet::figure_words $energy]
         dict set values energy_where [datasheet::point_words [dict get $energy point]]
 
-        set drift [figure macro model_params_current]
-        dict set values drift_figure [datasheet::figure_words $drift]
+        # committed parameter sets of this range that the sign-off compares
+        set drifts [list [figure macro model_params_current_slow $low $high]]
+        if {$range eq "full"} {
+            lappend drifts [figure macro model_params_current $low $high]
+        }
+        dict set values drift_figure [datasheet::figure_words [datasheet::worst $drifts max]]
 
         # fill and write
         set text [datasheet::reflow [datasheet::fill $template $values $range doc/datasheet.md.in] 76]

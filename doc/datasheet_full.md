@@ -125,16 +125,18 @@ at least 0.21 ns before a new address can open another (T_ADDR_BUF +
 T_WRITE_DECODE) at every point of this range, so the next address can follow
 wr's fall at once.
 
-The sign-off's model_params_current row fits the model again at ss, tt and
-ff at their full-speed supplies and compares the fit with the committed
-sets. In the CI run named below, the largest difference was 0 ps.
+The sign-off fits the model again and compares the fit with the committed
+set of the same point: model_params_current at tt 25 C, ss -40 C and ff
+105 C, and model_params_current_slow at ss -40 C and 105 C. In the CI run
+named below, the largest difference was 0 ps. The other sets of this range
+are written by the same fit and are not compared in CI.
 
 ## Sign-off figures
 
 The sign-off simulates the macro at the specification's corners and judges
 each row against the specification's limit. The rows that bind this range
 are given below, each with its worst figure and where it was found. They
-come from the CI run of commit 894c037 on 2026-12-24, whose
+come from the CI run of commit 6a6655c on 2026-12-24, whose
 `spec/values.csv` files are copied in `doc/results/`.
 
 The Measures column is the row's own description, and the Netlist column is
@@ -159,6 +161,7 @@ and take mean - 3 sigma of 40 fixed-seed mismatch samples.
 | model_agreement_slow | model read access against the transistors with the extracted column, slow, both ranges, both temperature ends | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | schematic |
 | model_patterns | the timed model runs the long checkerboard and march patterns, wrong reads counted | at most 0 | 0 | tt, 1.2 V, 25 C | schematic |
 | model_params_current | largest difference between a committed parameter set and the model bench's own fit at the same point | at most 1 ps | 0 ps | tt, 1.2 V, 25 C | schematic |
+| model_params_current_slow | largest difference between a committed parameter set and the model bench's own fit at the same point, slow, both ranges | at most 1 ps | 0 ps | ss, 1.08 V, -40 C | schematic |
 
 The standby current at 105 C misses its stretch limit. standby_leakage_hot
 is 1908 nA at ff, 1.0 V, 105 C, against its stretch limit of at most
@@ -256,5 +259,5 @@ blocks.
 | Figures | Source |
 |---|---|
 | timing table | the model's parameter sets in `model/params`, fitted from block simulations with the extracted column |
-| sign-off figures and column area | the CI run of commit 894c037 on 2026-12-24, 22 min 48 s of wall time, `doc/results/` |
+| sign-off figures and column area | the CI run of commit 6a6655c on 2026-12-24, 22 min 20 s of wall time, `doc/results/` |
 | device counts | the netlists in `ip/` |
