@@ -133,7 +133,8 @@ switch $mode {
         }
 
         # model on the read bench's stimulus
-        if {[catch {model::read_case [read_text [file join $project_root benches read.sp]]} case]} {
+        set read_deck [read_text [file join $project_root benches read.sp]]
+        if {[catch {model::read_case $read_deck} case]} {
             fail $case
         }
         write_text [file join $folder read_case.sv] [model::read_testbench $case]
@@ -143,7 +144,7 @@ switch $mode {
         }
 
         # transistors on the same stimulus
-        set deck [model::macro_read [read_text [file join $project_root benches read.sp]] \
+        set deck [model::macro_read $read_deck \
             [list $header $netlist $stdcell] $ip {column rowdec addr_buf strobe_buf write_drv}]
         write_text [file join $folder read.sp] $deck
         puts "simulating the whole macro's read"

@@ -165,6 +165,20 @@ module patterns;
         end
     endtask
 
+    // A wr pulse whose data bits under flip move the given lead ahead of wr falling
+    task pulse_write_late_data(input [3:0] address, input [15:0] data, input [15:0] flip,
+                               input real width, input real lead);
+        real rise;
+        begin
+            start_write(address, data);
+            rise = $realtime;
+            wait_until(rise + width - lead);
+            bit_in = data ^ flip;
+            wait_until(rise + width);
+            wr = 1'b0;
+        end
+    endtask
+
     // Address, data and wr move on one edge, and the pulse outlasts the write time
     task write_word(input [3:0] address, input [15:0] data);
         begin
@@ -337,7 +351,7 @@ module patterns;
 
     task x_test;
         integer word;
-        real rise, width;
+        real width;
         reg [15:0] data;
         begin
             x_stage = 1'b1;
@@ -367,27 +381,13 @@ module patterns;
 
             // Rule 3: bits 3 to 0 of word 5 move inside the setup time
             data = 16'h5A5A;
-            move_address(5);
-            bit_in = data;
-            wr = 1'b1;
-            rise = $realtime;
-            wait_until(rise + width - dut.T_SETUP / 2.0);
-            bit_in = data ^ 16'h000F;
-            wait_until(rise + width);
-            wr = 1'b0;
+            pulse_write_late_data(5, data, 16'h000F, width, dut.T_SETUP / 2.0);
             expected[5] = {data[15:4], 4'bxxxx};
             #(rest_gap);
 
             // Rule 3: bits 3 to 0 of word 6 move exactly the setup time ahead of wr falling
             data = 16'h6A6A;
-            move_address(6);
-            bit_in = data;
-            wr = 1'b1;
-            rise = $realtime;
-            wait_until(rise + width - dut.T_SETUP);
-            bit_in = data ^ 16'h000F;
-            wait_until(rise + width);
-            wr = 1'b0;
+            pulse_write_late_data(6, data, 16'h000F, width, dut.T_SETUP);
             expected[6] = data ^ 16'h000F;
             #(rest_gap);
 

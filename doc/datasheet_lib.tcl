@@ -335,10 +335,10 @@ proc datasheet::temp_name {temp} {
 proc datasheet::parameter_set {folder range corner temp} {
     set path [file join $folder ${range}_${corner}_[temp_name $temp].svh]
     set text [read_text $path]
-    set title [lindex [split $text \n] 0]
-    if {![regexp {^// sram16x16 timing, (\w+), ([0-9.]+) V, (-?[0-9.]+) C$} $title -> named vdd named_temp]} {
-        error "$path: garbled title line: $title"
+    if {[catch {model::set_point $text $path} point]} {
+        error "$path: garbled title line: [lindex [split $text \n] 0]"
     }
+    lassign $point named vdd named_temp
     if {$named ne $corner || $named_temp != $temp} {
         error "$path: title line names $named, $named_temp C"
     }
