@@ -65,11 +65,12 @@ if {[llength $top_lines] != 3} {
     fail "ip/sram16x16.spi: expected xsrd, xswr and cw_rd_n, found [llength $top_lines] lines"
 }
 
-if {[catch {model::subcircuit [read_text $netlist] column} column_body]} {
-    fail "$netlist: $column_body"
+set subcircuits [netlist::subcircuits [read_text $netlist]]
+if {![dict exists $subcircuits column]} {
+    fail "$netlist: no subcircuit column"
 }
 set includes [list $header $netlist $stdcell [file join $ip sizes.spi] [file join $ip decoder.spi]]
-if {[catch {model::slice_deck $includes $column_body $top_lines} slice]} {
+if {[catch {model::slice_deck $includes $subcircuits $top_lines} slice]} {
     fail "slice deck: $slice"
 }
 write_text [file join $folder slice.sp] [dict get $slice text]

@@ -1,5 +1,7 @@
 # timed model fit and comparison
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib netlist.tcl]
+
 namespace eval model {
     # parameter order in the parameter files, with the figure that sets each
     variable parameters {
@@ -190,109 +192,6 @@ proc model::parameter_file {fitted title generator} {
     return "[join $lines \n]\n"
 }
 
-# ---------------------------------------------------------------- loads
-# Devices and capacitors of one subcircuit of a flat SPICE netlist
-proc model::subcircuit {text name} {
-    set body {}
-    set inside 0
-    set found 0
-    set previous ""
-    foreach raw [split $text \n] {
-        # join continuation lines
-        if {[string match +* $raw]} {
-            set previous "$previous [string range $raw 1 end]"
-            continue
-        }
-        if {$previous ne ""} {
-            set line $previous
-            if {$inside && ![regexp -nocase {^\.ends} $line]} {
-                lappend body $line
-            }
-            if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
-                set inside 1
-                set found 1
-            } elseif {[regexp -nocase {^\.ends} $line]} {
-                set inside 0
-            }
-        }
-        set previous $raw
-    }
-    if {$previous ne "" && $inside && ![regexp -nocase {^\.ends} $previous]} {
-        lappend body $previous
-    }
-    if {!$found} {
-        error "no subcircuit $name"
-    }
-    return $body
-}
-
-proc model::value {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> number unit]} {
-        error "not a SPICE value: $text"
-    }
-    if {![string is double -strict $number]} {
-        error "not a SPICE value: $text"
-    }
-    set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
-    return [expr {$number * $factor}]
-}
-
-# Stand-in for the copies of a subcircuit that share one of its ports: the
-# gate width of every MOS whose gate is the port, summed per model and
-# length, and every capacitor on the port, each times copies. Returns SPICE
-# lines that load node with them.
-proc model::port_load {body port node copies prefix} {
-    set gates {}
-    set farads 0.0
-    foreach line $body {
-        set fields [regexp -all -inline {\S+} $line]
-        switch -regexp -- [string index [lindex $fields 0] 0] {
-            {[Xx]} {
-                if {[llength $fields] < 6 || [lindex $fields 2] ne $port} { continue }
-                set model [lindex $fields 5]
-                if {![string match sg13_lv_?mos $model]} { continue }
-                set w ""
-                set l ""
-                foreach field [lrange $fields 6 end] {
-                    regexp {^w=(\S+)$} $field -> w
-                    regexp {^l=(\S+)$} $field -> l
-                }
-                if {$w eq "" || $l eq ""} {
-                    error "no w or l on the device line: $line"
-                }
-                dict set gates [list $model [model::value $l]] \
-                    [expr {[model::value $w] + ([dict exists $gates [list $model [model::value $l]]] ? [dict get $gates [list $model [model::value $l]]] : 0.0)}]
-            }
-            {[Cc]} {
-                if {[llength $fields] < 4} {
-                    error "short capacitor line: $line"
-                }
-                if {[lindex $fields 1] eq $port || [lindex $fields 2] eq $port} {
-                    set farads [expr {$farads + [model::value [lindex $fields 3]]}]
-                }
-            }
-        }
-    }
-    if {[dict size $gates] == 0 && $farads == 0.0} {
-        error "port $port loads nothing"
-    }
-    set lines {}
-    set index 0
-    foreach key [lsort -index 0 [lsort -index 1 -real [dict keys $gates]]] {
-        lassign $key model length
-        set width [expr {[dict get $gates $key] * $copies}]
-        set rail [expr {$model eq "sg13_lv_pmos" ? "vdd" : "vss"}]
-        lappend lines [format "x%s_g%d %s %s %s %s %s w=%.4fu l=%.4fu" \
-            $prefix $index $rail $node $rail $rail $model [expr {$width * 1e6}] [expr {$length * 1e6}]]
-        incr index
-    }
-    if {$farads > 0} {
-        lappend lines [format "c%s_wire %s vss %.4ff" $prefix $node [expr {$farads * $copies * 1e15}]]
-    }
-    return $lines
-}
-
 # ---------------------------------------------------------------- read case
 # Stimulus, stored words and events of the generated read bench
 proc model::read_case {text} {
@@ -312,7 +211,7 @@ proc model::read_case {text} {
                 if {$bit eq ""} {
                     error "read bench: level $level of $name is neither 0 nor {vdd}"
                 }
-                set seconds [model::value $time]
+                set seconds [netlist::value $time]
                 if {$previous eq ""} {
                     lappend edges [list 0.0 $bit]
                 } elseif {$bit != $previous} {
@@ -490,7 +389,7 @@ proc model::write_measures {name row time pulse edge} {
 }
 
 # Deck text and the events that model::fit reads
-proc model::slice_deck {includes column_body top_lines} {
+proc model::slice_deck {includes subcircuits top_lines} {
     variable slot
     variable read_rows
     variable copies
@@ -601,10 +500,10 @@ proc model::slice_deck {includes column_body top_lines} {
     lappend lines "xcol wbl wbl_b [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] rd_n bit_out vdd vss column"
     lappend lines "cout bit_out vss 10f"
     lappend lines "" "* the other $copies columns on rd_n and on the rows in use"
-    lappend lines {*}[model::port_load $column_body rd_n rd_n $copies rd_n]
+    lappend lines {*}[netlist::port_load $subcircuits column rd_n rd_n $copies rd_n]
     foreach row [lsort -integer -unique [concat $read_rows 8 7]] {
         foreach line {wwl rwl rwl_b} {
-            lappend lines {*}[model::port_load $column_body $line$row $line$row $copies $line$row]
+            lappend lines {*}[netlist::port_load $subcircuits column $line$row $line$row $copies $line$row]
         }
     }
 

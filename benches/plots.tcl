@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Bench plots through gnuplot
 
-package require csv
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib values.tcl]
 
 namespace eval plots {
     variable corner_colours {ss "#c0392b" tt "#1b1b1b" ff "#2166ac"}
@@ -12,76 +12,19 @@ proc plots::progress {text} {
     flush stdout
 }
 
-# A plain decimal number; Tcl's own test also takes nan and inf.
-proc plots::number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc plots::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Read one row's figures from a values.csv of signoff, as a list of
-# {where value unit} in the file's order.
-proc plots::row_values {path row} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: not a values.csv header: [lindex $lines 0]"
-    }
-    set found {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            error "$path:$line_number: expected 5 fields, found [llength $fields]: $line"
-        }
-        lassign $fields name where value unit
-        if {![number $value]} {
-            error "$path:$line_number: value is not a number: $value"
-        }
-        if {$name eq $row} {
-            lappend found [list $where $value $unit]
-        }
-    }
-    if {![llength $found]} {
-        error "$path: no figure of row $row"
-    }
-    return $found
-}
-
-# Split a place such as "ss temp=-40.0 vdd=1.08" into a dict with the
-# corner under the key corner.
-proc plots::place {where} {
-    set words [split $where " "]
-    set result [dict create corner [lindex $words 0]]
-    foreach word [lrange $words 1 end] {
-        if {![regexp {^([a-z_]+)=(\S+)$} $word -> key value] || ![number $value]} {
-            error "place \"$where\": cannot read \"$word\""
-        }
-        dict set result $key $value
-    }
-    return $result
-}
-
 # One curve of a temperature sweep from one values.csv: its corner, its vdd
 # and the {temp value} points in rising temperature.
 proc plots::temperature_curve {path row unit} {
     set corner ""
     set vdd ""
     set points {}
-    foreach item [row_values $path $row] {
-        lassign $item where value found_unit
-        if {$found_unit ne $unit} {
-            error "$path: $row is in $found_unit, expected $unit"
+    foreach entry [values::row [values::read $path] $row $path] {
+        set where [dict get $entry where]
+        set value [dict get $entry value]
+        if {[dict get $entry unit] ne $unit} {
+            error "$path: $row is in [dict get $entry unit], expected $unit"
         }
-        set place [place $where]
+        set place [values::place $where]
         foreach key {temp vdd} {
             if {![dict exists $place $key]} {
                 error "$path: $row at \"$where\" has no $key"
@@ -106,7 +49,7 @@ proc plots::temperature_curve {path row unit} {
 # Read a wrdata file written with wr_singlescale and wr_vecnames into a dict
 # of columns, keyed by vector name.
 proc plots::read_wrdata {path} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [files::read_text $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $names] < 2} {
         error "$path: no vector names in the first line"
@@ -123,7 +66,7 @@ proc plots::read_wrdata {path} {
             error "$path:$line_number: expected [llength $names] values, found [llength $values]"
         }
         foreach name $names value $values {
-            if {![number $value]} {
+            if {![values::number $value]} {
                 error "$path:$line_number: $name is not a number: $value"
             }
             dict lappend columns $name $value
@@ -155,12 +98,12 @@ proc plots::wings {path} {
 
 # The value printed as "name = number" in an ngspice log.
 proc plots::printed {path name} {
-    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" [read_text $path]]
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" [files::read_text $path]]
     if {[llength $values] != 2} {
         error "$path: expected one $name, found [expr {[llength $values] / 2}]"
     }
     set value [lindex $values 1]
-    if {![number $value]} {
+    if {![values::number $value]} {
         error "$path: $name is not a number: $value"
     }
     return $value
@@ -169,9 +112,9 @@ proc plots::printed {path name} {
 # Corner, vdd and temperature of a run, from the title line that signoff
 # gives its run.sp ("* run at tt, 0.95 V, 25 C").
 proc plots::run_place {path} {
-    set title [lindex [split [read_text $path] \n] 0]
+    set title [lindex [split [files::read_text $path] \n] 0]
     if {![regexp {^\* run at ([a-z]+), (\S+) V, (\S+) C} $title -> corner vdd temp]
-            || ![number $vdd] || ![number $temp]} {
+            || ![values::number $vdd] || ![values::number $temp]} {
         error "$path: cannot read the corner from \"$title\""
     }
     list $corner $vdd $temp

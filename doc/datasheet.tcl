@@ -89,20 +89,20 @@ if {[catch {
     puts "reading $results_dir"
     flush stdout
     set macro_tables [datasheet::merge_tables \
-        [datasheet::read_tables [datasheet::read_text signoff/sram16x16.limits.toml] signoff/sram16x16.limits.toml] \
-        [datasheet::read_tables [datasheet::read_text signoff/sram16x16.toml] signoff/sram16x16.toml]]
-    set column_tables [datasheet::read_tables [datasheet::read_text signoff/column.toml] signoff/column.toml]
+        [datasheet::read_tables [files::read_text signoff/sram16x16.limits.toml] signoff/sram16x16.limits.toml] \
+        [datasheet::read_tables [files::read_text signoff/sram16x16.toml] signoff/sram16x16.toml]]
+    set column_tables [datasheet::read_tables [files::read_text signoff/column.toml] signoff/column.toml]
     set sources [dict create \
         macro [dict create tables $macro_tables path [file join $results_dir sram16x16_values.csv]] \
         column [dict create tables $column_tables path [file join $results_dir column_values.csv]]]
     dict for {source content} $sources {
-        dict set sources $source values [datasheet::read_values_file [dict get $content path]]
+        dict set sources $source values [values::read [dict get $content path]]
     }
-    set run [datasheet::results_run [datasheet::read_text [file join $results_dir README.md]] \
+    set run [datasheet::results_run [files::read_text [file join $results_dir README.md]] \
         [file join $results_dir README.md]]
 
     set pending {}
-    foreach line [split [datasheet::read_text signoff/pending] \n] {
+    foreach line [split [files::read_text signoff/pending] \n] {
         if {[regexp {^(\w+)\s} $line -> key]} {
             lappend pending $key
         }
@@ -112,7 +112,7 @@ if {[catch {
     puts "counting devices in ip/"
     set texts {}
     foreach path [lsort [glob -nocomplain ip/*.spi]] {
-        lappend texts [datasheet::read_text $path] $path
+        lappend texts [files::read_text $path] $path
     }
     set subcircuits [datasheet::read_subcircuits $texts]
     set copies [datasheet::copies $subcircuits sram16x16]
@@ -135,7 +135,7 @@ if {[catch {
     lappend area_rows [list "whole macro" "" "" $macro_devices]
 
     # the column's bounding box has no corner
-    set column_area [datasheet::worst [datasheet::row_entries [dict get $sources macro values] column_area \
+    set column_area [datasheet::worst [values::row [dict get $sources macro values] column_area \
         [dict get $sources macro path]] none]
     set per_device [expr {[dict get $column_area value] / $column_devices}]
     set periphery_area [expr {$periphery_devices * $per_device}]
@@ -176,7 +176,7 @@ if {[catch {
         macro_area [format %.0f [expr {$columns_area + $periphery_area}]] \
         area_table [datasheet::table {Block Copies "Devices each" Devices} $area_rows]]
 
-    set template [datasheet::read_text doc/datasheet.md.in]
+    set template [files::read_text doc/datasheet.md.in]
     file mkdir $out_dir
 
     foreach range $ranges {

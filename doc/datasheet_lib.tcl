@@ -1,114 +1,8 @@
 # datasheet inputs and tables
 
-namespace eval datasheet {
-    variable header {row where value unit netlist}
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib values.tcl]
 
-proc datasheet::read_text {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ---------------------------------------------------------------- csv
-# Fields of one csv line; a quoted field may hold commas and doubled quotes
-proc datasheet::csv_fields {line source} {
-    set fields {}
-    set field ""
-    set quoted 0
-    set opened 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $line $i]
-        if {$quoted} {
-            if {$char ne "\""} {
-                append field $char
-            } elseif {[string index $line [expr {$i + 1}]] eq "\""} {
-                append field "\""
-                incr i
-            } else {
-                set quoted 0
-                set next [string index $line [expr {$i + 1}]]
-                if {$next ne "," && $next ne ""} {
-                    error "$source: garbled line: $line"
-                }
-            }
-        } elseif {$char eq "\""} {
-            if {$field ne "" || $opened} {
-                error "$source: garbled line: $line"
-            }
-            set quoted 1
-            set opened 1
-        } elseif {$char eq ","} {
-            lappend fields $field
-            set field ""
-            set opened 0
-        } else {
-            append field $char
-        }
-    }
-    if {$quoted} {
-        error "$source: garbled line: $line"
-    }
-    lappend fields $field
-    return $fields
-}
-
-# A finite decimal number; Tcl's own test lets nan and inf through
-proc datasheet::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-# Rows of a spec/values.csv as a list of dicts
-proc datasheet::read_values {text source} {
-    variable header
-    set lines [split [string trimright $text \n] \n]
-    if {[llength $lines] == 0 || [csv_fields [lindex $lines 0] $source] ne $header} {
-        error "$source: the first line is not \"[join $header ,]\""
-    }
-    set values {}
-    foreach line [lrange $lines 1 end] {
-        set line [string trimright $line \r]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [csv_fields $line $source]
-        if {[llength $fields] != [llength $header]} {
-            error "$source: garbled line: $line"
-        }
-        set entry {}
-        foreach name $header field $fields {
-            dict set entry $name $field
-        }
-        if {![is_number [dict get $entry value]] || [dict get $entry row] eq ""} {
-            error "$source: garbled line: $line"
-        }
-        lappend values $entry
-    }
-    return $values
-}
-
-proc datasheet::read_values_file {path} {
-    return [read_values [read_text $path] $path]
-}
-
-# Entries of one row
-proc datasheet::row_entries {values row source} {
-    set entries {}
-    foreach entry $values {
-        if {[dict get $entry row] eq $row} {
-            lappend entries $entry
-        }
-    }
-    if {[llength $entries] == 0} {
-        error "$source: no row $row"
-    }
-    return $entries
-}
+namespace eval datasheet {}
 
 # The entry that binds: the largest under a max, the least under a min, and
 # the only one of a row that has neither
@@ -143,7 +37,7 @@ proc datasheet::worst {entries direction} {
 proc datasheet::binding {values tables row source {low ""} {high ""}} {
     set spec [spec $tables $row]
     set entries {}
-    foreach entry [row_entries $values $row $source] {
+    foreach entry [values::row $values $row $source] {
         set point [point [dict get $entry where] [dict get $tables corner]]
         if {$low eq "" || [in_range $point $low $high]} {
             dict set entry point $point
@@ -259,28 +153,26 @@ proc datasheet::stretch {spec} {
 # Corner, supply and temperature of a csv "where". A mismatch sample's
 # number and what follows the first comma are kept as a note.
 proc datasheet::point {where corners} {
-    set notes {}
-    set head $where
-    set comma [string first , $where]
-    if {$comma >= 0} {
-        set head [string range $where 0 [expr {$comma - 1}]]
-        lappend notes [string trim [string range $where [expr {$comma + 1}] end]]
-    }
-    if {[regexp {^(.*)\s(sample \d+)$} $head -> head sample]} {
-        set notes [linsert $notes 0 $sample]
-    }
-    set words [regexp -all -inline {\S+} $head]
-    set corner [lindex $words 0]
+    set corner [lindex [regexp -all -inline {[^\s,]+} $where] 0]
     if {$corner eq "" || ![dict exists $corners $corner]} {
         error "unknown corner in \"$where\""
     }
+    if {[catch {values::place $where} place]} {
+        error "garbled point \"$where\""
+    }
+    set notes {}
+    if {[dict exists $place sample]} {
+        lappend notes "sample [dict get $place sample]"
+    }
+    if {[dict get $place note] ne ""} {
+        lappend notes [dict get $place note]
+    }
     set point [dict create corner $corner \
         vdd [dict get $corners $corner vdd] temp [dict get $corners $corner temp] note [join $notes {, }]]
-    foreach word [lrange $words 1 end] {
-        if {![regexp {^(\w+)=(\S+)$} $word -> key value] || ![is_number $value]} {
-            error "garbled point \"$where\""
+    dict for {key value} $place {
+        if {$key ni {corner note sample}} {
+            dict set point $key $value
         }
-        dict set point $key $value
     }
     return $point
 }
@@ -334,7 +226,7 @@ proc datasheet::temp_name {temp} {
 # A committed parameter set with the supply and temperature of its title line
 proc datasheet::parameter_set {folder range corner temp} {
     set path [file join $folder ${range}_${corner}_[temp_name $temp].svh]
-    set text [read_text $path]
+    set text [files::read_text $path]
     if {[catch {model::set_point $text $path} point]} {
         error "$path: garbled title line: [lindex [split $text \n] 0]"
     }

@@ -4,6 +4,7 @@
 set sizing_dir [file dirname [file normalize [info script]]]
 set project_root [file dirname $sizing_dir]
 source [file join $sizing_dir logical_effort.tcl]
+source [file join $project_root lib netlist.tcl]
 
 namespace eval gen_sizes {
     variable deck [file join $::sizing_dir caps.sp]
@@ -109,33 +110,6 @@ proc gen_sizes::read_caps {path} {
     return [parse_caps $text $path]
 }
 
-# Return {w l} in um of one device line of a block netlist. The sizes must be
-# plain numbers, because the deck copies a fixed device.
-proc gen_sizes::device_size {text device source} {
-    foreach line [split $text \n] {
-        set line [regsub {\s\$\s.*$} $line ""]
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne [string tolower $device]} {
-            continue
-        }
-        set size {}
-        foreach key {w l} {
-            set value ""
-            foreach word [lrange $words 1 end] {
-                if {[regexp -nocase "^$key=(.*)\$" $word -> value]} {
-                    break
-                }
-            }
-            if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)u$} $value -> number] || !($number > 0)} {
-                error "$source: device $device has no fixed $key in um (\"$value\")"
-            }
-            lappend size [expr {double($number)}]
-        }
-        return $size
-    }
-    error "$source: no device $device"
-}
-
 # Text of blocks.spi: the block includes and the fixed device sizes
 proc gen_sizes::blocks_text {ip_folder} {
     variable fixed_devices
@@ -159,7 +133,7 @@ proc gen_sizes::blocks_text {ip_folder} {
             dict set texts $file [read $channel]
             close $channel
         }
-        lassign [device_size [dict get $texts $file] $device $path] w l
+        lassign [netlist::device_size [dict get $texts $file] $device $path] w l
         lappend lines [format ".param %s_w=%gu %s_l=%gu" $name $w $name $l]
     }
     return [join $lines \n]\n

@@ -7,53 +7,13 @@ source [file join $root benches model_lib.tcl]
 source [file join $root doc datasheet_lib.tcl]
 set cases [file join $root tests cases datasheet]
 
-set values [datasheet::read_values_file [file join $cases results sram16x16_values.csv]]
-set tables [datasheet::read_tables [datasheet::read_text [file join $cases limits.toml]] limits.toml]
+set values [values::read [file join $cases results sram16x16_values.csv]]
+set tables [datasheet::read_tables [files::read_text [file join $cases limits.toml]] limits.toml]
 set corners {tt {vdd 1.20 temp 25} ss {vdd 1.08 temp -40} ff {vdd 1.32 temp 105} sf {vdd 0.95 temp -40} fs {vdd 1.05 temp 105}}
 
 proc entry {row where value} {
     return [dict create row $row where $where value $value unit ns netlist extracted]
 }
-
-# csv rows
-test csv-known {every row is read, and a quoted where keeps its comma} -body {
-    set first [lindex $values 6]
-    list [llength $values] [dict get $first row] [dict get $first where] [dict get $first value] [dict get $first netlist]
-} -result {26 hold_snm {ff vdd=0.95, 3sigma of 40 samples} 300.0 schematic}
-
-test csv-row {the entries of one row come back in file order} -body {
-    lmap entry [datasheet::row_entries $values read_access_full csv] {dict get $entry value}
-} -result {1.5 2.5}
-
-test csv-missing-row {a row that the csv lacks fails} -body {
-    datasheet::row_entries $values read_dip csv
-} -returnCodes error -result {csv: no row read_dip}
-
-test csv-missing-file {a missing csv fails} -body {
-    datasheet::read_values_file [file join $cases results nothing.csv]
-} -returnCodes error -match glob -result {no file *nothing.csv}
-
-test csv-garbled-value {a value that is not a number fails} -body {
-    datasheet::read_values_file [file join $cases garbled_value.csv]
-} -returnCodes error -match glob -result {*garbled_value.csv: garbled line: read_access_full,*}
-
-test csv-not-a-number {nan and inf are not figures} -body {
-    list [catch {datasheet::read_values "row,where,value,unit,netlist\na,tt,nan,ns,schematic" csv}] \
-        [catch {datasheet::read_values "row,where,value,unit,netlist\na,tt,-inf,ns,schematic" csv}] \
-        [llength [datasheet::read_values "row,where,value,unit,netlist\na,tt,-1.5e-3,ns,schematic" csv]]
-} -result {1 1 1}
-
-test csv-garbled-fields {a line with a field short fails} -body {
-    datasheet::read_values_file [file join $cases garbled_fields.csv]
-} -returnCodes error -match glob -result {*garbled_fields.csv: garbled line: *}
-
-test csv-garbled-quote {an unclosed quote fails} -body {
-    datasheet::read_values_file [file join $cases garbled_quote.csv]
-} -returnCodes error -match glob -result {*garbled_quote.csv: garbled line: *}
-
-test csv-header {a csv without the values.csv header fails} -body {
-    datasheet::read_values_file [file join $cases wrong_header.csv]
-} -returnCodes error -match glob -result {*wrong_header.csv: the first line is not "row,where,value,unit,netlist"}
 
 # worst of a row
 test worst-max-orders {the largest binds under a max, first or last} -body {
@@ -96,7 +56,7 @@ test binding-stretch {a stretch row says so in its limit} -body {
 } -result {at most 1000 nA (stretch)}
 
 test binding-samples {the slowest mismatch sample binds and is named} -body {
-    set column [datasheet::read_values_file [file join $cases results column_values.csv]]
+    set column [values::read [file join $cases results column_values.csv]]
     set merged $tables
     dict set merged spec column_read_delay {name column_read_delay max 2.25 unit ns}
     set entry [datasheet::binding $column $merged column_read_delay csv]
@@ -131,7 +91,7 @@ test tables-known {about, limits and corners are read} -body {
 } -result {{hold margin, "schematic"} 4.0 -40 {column_area hold_snm read_access_full}}
 
 test tables-garbled {a line that is not a key and a value fails} -body {
-    datasheet::read_tables [datasheet::read_text [file join $cases garbled.toml]] garbled.toml
+    datasheet::read_tables [files::read_text [file join $cases garbled.toml]] garbled.toml
 } -returnCodes error -result {garbled.toml: garbled line: max 4.0}
 
 test tables-missing-spec {a row that the configuration lacks fails} -body {
@@ -156,7 +116,7 @@ test timing-fall-slower {read access takes a zero's read when it is the slower} 
 
 test parameter-set-missing {a missing set fails} -body {
     datasheet::parameter_set [file join $cases params] low ff 105
-} -returnCodes error -match glob -result {no file *low_ff_105.svh}
+} -returnCodes error -match glob -result {*low_ff_105.svh is missing}
 
 test parameter-set-garbled {a set with a garbled title line fails} -body {
     datasheet::parameter_set [file join $cases params] full ss 25
@@ -178,7 +138,7 @@ test address-margin-none {a word line that opens before the old one closes fails
 } -returnCodes error -match glob -result {*so address hold is not 0 ns}
 
 # device counts
-set netlist [list [datasheet::read_text [file join $cases netlist.spi]] netlist.spi]
+set netlist [list [files::read_text [file join $cases netlist.spi]] netlist.spi]
 
 test devices-known {devices are counted through every level, continuation lines too} -body {
     set subcircuits [datasheet::read_subcircuits $netlist]
@@ -196,7 +156,7 @@ test devices-open {a subcircuit without .ends fails} -body {
 
 # results run
 test run-known {commit, date and wall time are read} -body {
-    datasheet::results_run [datasheet::read_text [file join $cases results README.md]] README.md
+    datasheet::results_run [files::read_text [file join $cases results README.md]] README.md
 } -result {commit 0123abc date 2026-01-02 wall {10 min 5 s}}
 
 test run-missing {a text without a commit fails} -body {

@@ -220,29 +220,6 @@ test parameter-file-missing {a parameter file without every value fails} -body {
     model::parameter_file $terms "tt" test
 } -returnCodes error -result {parameter file: no value for T_RD_LOW_MIN}
 
-# ---------------------------------------------------------------- loads
-set stub [read_file [file join $cases column_stub.spice]]
-
-test port-load-known {gate widths and wires on a port, times the copies} -body {
-    model::port_load [model::subcircuit $stub column] rwl1 rwl1 15 r
-} -result {{xr_g0 vss rwl1 vss vss sg13_lv_nmos w=4.5000u l=0.1300u} {xr_g1 vdd rwl1 vdd vdd sg13_lv_pmos w=6.7500u l=0.3000u} {cr_wire rwl1 vss 45.0000f}}
-
-test port-load-lengths {devices of another length stay apart} -body {
-    model::port_load [model::subcircuit $stub column] rd_n rd_n 2 k
-} -result {{xk_g0 vss rd_n vss vss sg13_lv_nmos w=0.6000u l=0.1300u} {xk_g1 vss rd_n vss vss sg13_lv_nmos w=0.3000u l=1.0000u} {ck_wire rd_n vss 2.0000f}}
-
-test port-load-nothing {a port that loads nothing fails} -body {
-    model::port_load [model::subcircuit $stub column] vdd vdd 15 n
-} -returnCodes error -result {port vdd loads nothing}
-
-test port-load-garbled {a capacitor with no value fails} -body {
-    model::port_load {{C1 rwl1 vss 1.5x}} rwl1 rwl1 15 g
-} -returnCodes error -result {not a SPICE value: 1.5x}
-
-test subcircuit-missing {a netlist without the subcircuit fails} -body {
-    model::subcircuit $stub missing
-} -returnCodes error -result {no subcircuit missing}
-
 # ---------------------------------------------------------------- read case
 set read_deck [read_file [file join $root benches read.sp]]
 

@@ -34,30 +34,6 @@ test curve-unit {a figure in another unit fails} -body {
     plots::temperature_curve [case access_picoseconds.csv] read_access_full ns
 } -returnCodes error -match glob -result {*read_access_full is in ps, expected ns}
 
-test values-garbled {a value that is not a number fails with its line} -body {
-    plots::row_values [case access_garbled.csv] read_access_full
-} -returnCodes error -match glob -result {*access_garbled.csv:3: value is not a number: failed}
-
-test values-short {a line with fields missing fails} -body {
-    plots::row_values [case access_short.csv] read_access_full
-} -returnCodes error -match glob -result {*access_short.csv:3: expected 5 fields, found 2:*}
-
-test values-no-row {a file without the row fails} -body {
-    plots::row_values [case access_other_row.csv] read_access_full
-} -returnCodes error -match glob -result {*no figure of row read_access_full}
-
-test values-missing {a missing file fails} -body {
-    plots::row_values [case absent.csv] read_access_full
-} -returnCodes error -match glob -result {*absent.csv is missing}
-
-test values-not-csv {a file without the header fails} -body {
-    plots::row_values [case snm.log] read_access_full
-} -returnCodes error -match glob -result {*not a values.csv header*}
-
-test place-garbled {a place word without a number fails} -body {
-    plots::place "ss temp=cold vdd=1.08"
-} -returnCodes error -result {place "ss temp=cold vdd=1.08": cannot read "temp=cold"}
-
 # wrdata
 
 test wings-columns {the wings are taken by vector name, whatever the column order} -body {

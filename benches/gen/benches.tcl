@@ -3,6 +3,7 @@
 
 set out_dir [expr {$argc > 0 ? [lindex $argv 0] : "benches"}]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib netlist.tcl]
 set ip_dir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] ip]
 set words 16
 set bits 16
@@ -463,78 +464,15 @@ proc write_bench {} {
     write_deck write $lines
 }
 
-# Gate loads that a block's devices put on one of its ports, as kit devices
-# of the summed width with their channel on the rail that inverts it, for
-# count copies of the block. Own subcircuits are followed down.
-proc block_devices {} {
-    global ip_dir
-    set blocks {}
-    foreach path [glob -directory $ip_dir *.spi] {
-        set channel [open $path r]
-        set current ""
-        foreach line [split [read $channel] \n] {
-            set line [string trim [regsub {\s\$\s.*$} $line ""]]
-            set words [regexp -all -inline {\S+} $line]
-            switch -glob -- [string tolower [lindex $words 0]] {
-                .subckt { set current [lindex $words 1]; dict set blocks $current ports [lrange $words 2 end]; dict set blocks $current lines {} }
-                .ends* { set current "" }
-                x* { if {$current ne ""} { dict with blocks $current { lappend lines $words } } }
-            }
-        }
-        close $channel
-    }
-    return $blocks
-}
-
-proc gate_widths {blocks block net} {
-    set found {}
-    foreach words [dict get $blocks $block lines] {
-        set nodes {}
-        set model ""
-        set values {}
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
-                dict set values $key $value
-            } elseif {$model eq "" || ![dict size $values]} {
-                if {$model ne ""} { lappend nodes $model }
-                set model $word
-            }
-        }
-        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
-            if {[lindex $nodes 1] ne $net} { continue }
-            foreach key {w l} {
-                if {![regexp {^([0-9.]+)u$} [dict get $values $key] -> $key]} {
-                    error "gate load: $block [lindex $words 0] has no plain $key"
-                }
-            }
-            lappend found [list $model $w $l]
-        } elseif {[dict exists $blocks $model]} {
-            foreach port [dict get $blocks $model ports] node $nodes {
-                if {$node eq $net} { lappend found {*}[gate_widths $blocks $model $port] }
-            }
-        }
-    }
-    return $found
-}
-
+# Gate loads of count copies of a block on one of its ports, as kit devices
+# of the summed width, with their own subcircuits followed down
 proc gate_load {block port count prefix {ground vss}} {
-    set total {}
-    foreach device [gate_widths [block_devices] $block $port] {
-        lassign $device model w l
-        set key [list $model $l]
-        set sum [expr {[dict exists $total $key] ? [dict get $total $key] : 0}]
-        dict set total $key [expr {$sum + $w * $count}]
+    global ip_dir
+    set text ""
+    foreach path [lsort [glob -directory $ip_dir *.spi]] {
+        append text [files::read_text $path] \n
     }
-    if {![dict size $total]} { error "gate load: no gate of $block on $port" }
-    set lines {}
-    set index 0
-    dict for {key w} $total {
-        lassign $key model l
-        set rail [expr {$model eq "sg13_lv_nmos" ? $ground : "vdd"}]
-        lappend lines [format "xg_%s%d %s %s %s %s %s w=%.2fu l=%su" $prefix $index $rail $port $rail $rail $model $w $l]
-        incr index
-    }
-    return $lines
+    return [netlist::port_load [netlist::subcircuits $text] $block $port $port $count $prefix $ground]
 }
 
 # ---------------------------------------------------------------- one-hot

@@ -71,24 +71,6 @@ test empty-file {an empty text names every entry as missing} -body {
 
 # block files
 
-test device-size {a device line gives its w and l in um, in either order} -body {
-    set text "xtrn2 tb rbl vss vss sg13_lv_nmos w=0.3u l=0.2u\nxtrn tb rbl vss vss sg13_lv_nmos w=0.60u l=0.13u \$ trip\n"
-    append text "xkpa kh tb vdd vdd sg13_lv_pmos l=0.50u w=0.15u\n"
-    list [gen_sizes::device_size $text xtrn text] [gen_sizes::device_size $text xkpa text]
-} -result {{0.6 0.13} {0.15 0.5}}
-
-test device-size-parameter {a device sized by a parameter fails} -body {
-    gen_sizes::device_size "xtrn tb rbl vss vss sg13_lv_nmos w={trip_wn} l=0.13u" xtrn text
-} -returnCodes error -result {text: device xtrn has no fixed w in um ("{trip_wn}")}
-
-test device-size-missing {a device that is not in the file fails} -body {
-    gen_sizes::device_size "xtrn tb rbl vss vss sg13_lv_nmos w=0.6u l=0.13u" xtrp text
-} -returnCodes error -result {text: no device xtrp}
-
-test device-size-comment {a size after $ is not read} -body {
-    gen_sizes::device_size "xkpa kh tb vdd vdd sg13_lv_pmos w=0.15u \$ l=0.50u" xkpa text
-} -returnCodes error -result {text: device xkpa has no fixed l in um ("")}
-
 # Every fixed size in the case differs, so a swapped device or w and l
 # shows. The case's write_drv.spi also holds a commented copy and a longer
 # name that must not be taken, and one device in upper case.
