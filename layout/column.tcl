@@ -1,113 +1,18 @@
 # sram16x16 column layout
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-source [file join $root sizing gen_sizes.tcl]
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Width and length in um of one device of a block netlist in ip/, so that the
-# drawing follows a resize. A size in braces is a parameter of ip/sizes.spi.
-proc netlist_size {file device} {
-    global root
-    set map {}
-    foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} [read_text [file join $root ip sizes.spi]]] {
-        lappend map "\{$name\}" $value
-    }
-    set text [string map $map [read_text [file join $root ip $file]]]
-    return [gen_sizes::device_size $text $device ip/$file]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # the drawn devices: name here, netlist, device there
-foreach {dev file device} {
+read_sizes {
     pu bit_half.spi xpu  pd bit_half.spi xpd  ax bit_half.spi xax
     rp bitcell.spi xrp   rn bitcell.spi xrn   tn bitcell.spi xtn   tp bitcell.spi xtp
     trp read_buf.spi xtrp  trn read_buf.spi xtrn  kpa read_buf.spi xkpa
     kpe read_buf.spi xkpe  kn read_buf.spi xkn    op read_buf.spi xop  on read_buf.spi xon
-} {
-    lassign [netlist_size $file $device] w($dev) l($dev)
 }
 
 set rows 16
 
-# output folder
-set out [file join $root build layout]
-file mkdir $out
-foreach old [glob -nocomplain -directory $out *.mag *.gds] { file delete $old }
-cd $out
-puts "column: writing $out"
-
-# snap to the 5 nm grid
-proc g {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
-    paint $layer
-}
-
-# poly contact; the Metal1 end cap runs along dir (h or v)
-proc polycontact {x y dir} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    if {$dir eq "h"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-    } else {
-        rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
-    }
-}
-
-# Via cut with its end caps along dir; the lower metal's side enclosure is given
-proc via_with_caps {cut lower upper side x y dir} {
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$dir eq "h"} {
-        rect $lower [expr {$x - 0.145}] [expr {$y - $side}] [expr {$x + 0.145}] [expr {$y + $side}]
-        rect $upper [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    } else {
-        rect $lower [expr {$x - $side}] [expr {$y - 0.145}] [expr {$x + $side}] [expr {$y + 0.145}]
-        rect $upper [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    }
-}
-
-proc via1 {x y dir} { via_with_caps via1 m1 m2 0.105 $x $y $dir }
-proc via2 {x y dir} { via_with_caps via2 m2 m3 0.1 $x $y $dir }
-
-# Via1 and Via2 stacked on a Metal2 pad of the least area
-proc stack {x y} {
-    via1 $x $y h
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    via2 $x $y h
-}
-
-# Draw one device with the kit's generator in a cell of its own, centred on
-# its gate, and return the distance from the gate centre to a contact centre.
-proc device {name kind width length} {
-    load $name
-    set type [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] \
-        [list w $width l $length guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-    save $name
-    set channel [open $name.mag]
-    set text [read $channel]
-    close $channel
-    set unit 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> up down]} {
-        set unit [expr {0.01 * $up / $down}]
-    }
-    regexp {<< [np]diffc >>\s+rect (-?\d+) -?\d+ (-?\d+)} $text -> x1 x2
-    return [expr {abs($x1 + $x2) / 2.0 * $unit}]
-}
-
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    getcell $cell {*}$orient child 0 0 parent [g $x] [g $y]
-}
+start_layout column {bitcell.mag readbuf.mag bc_*.mag rb_*.mag}
 
 # bit cell devices, each drawn once
 foreach {dev kind} {pu pmos pd nmos ax nmos rp pmos rn nmos tn nmos tp pmos} {
@@ -393,11 +298,6 @@ proc row_y {r y} {
     return [expr {($r + 1) * $cell_h - $y}]
 }
 
-proc tag {name layer x y} {
-    box values [g [expr {$x - 0.01}]] [g [expr {$y - 0.01}]] [g [expr {$x + 0.01}]] [g [expr {$y + 0.01}]]
-    label $name c $layer
-}
-
 # port labels: row lines at the left edge, column lines at the foot
 set x_edge [expr {$cell_l + 0.1}]
 for {set r 0} {$r < $rows} {incr r} {
@@ -420,10 +320,5 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 tag rbl m2 $x_rbl [expr {-0.5}]
 
-save column
-select top cell
-set area [box size]
-puts [format "column: %.3f x %.3f um" {*}$area]
-gds write column.gds
-puts "column: wrote [file join $out column.gds]"
+finish_layout column
 quit -noprompt
