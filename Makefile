@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sram16x16.toml
 CONFIGS := $(CONFIG) signoff/column.toml
 
-.PHONY: all sizes netlist benches generated rebuilt layout tests test sim signoff sweep model rules plots plot-runs plot-draw clean
+.PHONY: all sizes netlist benches generated rebuilt layout tests test sim sim-short signoff sweep model rules plots plot-runs plot-draw clean
 
 all: generated
 
@@ -53,9 +53,12 @@ test: tests rebuilt layout
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-# checkerboard written and read at typical
+# checkerboard written and read at typical, and a short run of four words
 sim:
-	signoff sim $(CONFIG) function --corner tt
+	$(TCLSH) benches/sim.tcl $(CONFIG) function tt build/sim/function
+
+sim-short:
+	$(TCLSH) benches/sim.tcl $(CONFIG) short tt build/sim/short
 
 signoff: rebuilt layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status

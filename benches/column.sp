@@ -12,7 +12,8 @@ sram16x16 column read bench
 .include ../ip/column.spi
 .include ../ip/rowdec.spi
 .include ../ip/addr_buf.spi
-.include ../ip/strobe_buf.spi
+.include ../ip/strobe_rd.spi
+.include ../ip/strobe_wr.spi
 .include ../ip/write_drv.spi
 
 * Rows 0 and 1 of a column that is not drawn here, with its read buffer. The
@@ -50,7 +51,7 @@ xbbit bit_in in_low vdd 0 sg13g2_buf_2
 
 * address bit 0 picks row 0 or row 1; the other bits are held low
 xab0 addr a0 a_n0 vdd 0 addr_buf
-xsrd rd rd_i rd_n vdd 0 strobe_buf wn1={rd_n_wn} wp1={rd_n_wp} wn2={rd_i_wn} wp2={rd_i_wp}
+xsrd rd rd_i rd_n vdd 0 strobe_rd
 xrd0 a_n0 high high high wr_i rd_i wwl0 rwl0 rwl_b0 vdd 0 rowdec
 xrd1 a0 high high high wr_i rd_i wwl1 rwl1 rwl_b1 vdd 0 rowdec
 

@@ -54,22 +54,22 @@ set stdcell [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2
 set ip [file join $project_root ip]
 
 # ---------------------------------------------------------------- fit
-# the top level's strobe buffers and rd_n wire, as the macro has them
+# the top level's strobe buffers, as the macro has them
 set top_lines {}
 foreach line [split [read_text [file join $ip sram16x16.spi]] \n] {
-    if {[regexp {^(xsrd|xswr|cw_rd_n) } $line]} {
+    if {[regexp {^(xsrd|xswr) } $line]} {
         lappend top_lines $line
     }
 }
-if {[llength $top_lines] != 3} {
-    fail "ip/sram16x16.spi: expected xsrd, xswr and cw_rd_n, found [llength $top_lines] lines"
+if {[llength $top_lines] != 2} {
+    fail "ip/sram16x16.spi: expected xsrd and xswr, found [llength $top_lines] lines"
 }
 
 set subcircuits [netlist::subcircuits [read_text $netlist]]
 if {![dict exists $subcircuits column]} {
     fail "$netlist: no subcircuit column"
 }
-set includes [list $header $netlist $stdcell [file join $ip sizes.spi] [file join $ip decoder.spi]]
+set includes [list $header $netlist $stdcell [file join $ip sizes.spi] [file join $ip decoder.spi] [file join $ip wires.spi]]
 if {[catch {model::slice_deck $includes $subcircuits $top_lines} slice]} {
     fail "slice deck: $slice"
 }
@@ -146,7 +146,7 @@ switch $mode {
 
         # transistors on the same stimulus
         set deck [model::macro_read $read_deck \
-            [list $header $netlist $stdcell] $ip {column rowdec addr_buf strobe_buf write_drv}]
+            [list $header $netlist $stdcell] $ip {column rowdec addr_buf strobe_rd strobe_wr write_drv}]
         write_text [file join $folder read.sp] $deck
         puts "simulating the whole macro's read"
         flush stdout

@@ -1,6 +1,7 @@
 # timed model fit and comparison
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib netlist.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout floorplan.tcl]
 
 namespace eval model {
     # parameter order in the parameter files, with the figure that sets each
@@ -491,7 +492,7 @@ proc model::slice_deck {includes subcircuits top_lines} {
     for {set row 0} {$row < 16} {incr row} {
         lappend rows wwl$row
     }
-    lappend lines "* strobe buffers and rd_n wire of the top level"
+    lappend lines "* strobe buffers of the top level"
     lappend lines {*}$top_lines
     lappend lines "" "* decoder"
     lappend lines "xdec addr0 addr1 addr2 addr3 wr_i rd_i [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] vdd vss decoder"
@@ -499,6 +500,8 @@ proc model::slice_deck {includes subcircuits top_lines} {
     lappend lines "xwd bit_in wbl wbl_b vdd vss write_drv"
     lappend lines "xcol wbl wbl_b [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] rd_n bit_out vdd vss column"
     lappend lines "cout bit_out vss 10f"
+    lappend lines "" {*}[floorplan::wire_lines "" xdec. vss]
+    lappend lines "xw_bit wbl wbl_b bit_out vss bit_wires"
     lappend lines "" "* the other $copies columns on rd_n and on the rows in use"
     lappend lines {*}[netlist::port_load $subcircuits column rd_n rd_n $copies rd_n]
     foreach row [lsort -integer -unique [concat $read_rows 8 7]] {

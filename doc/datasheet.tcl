@@ -64,7 +64,8 @@ set binding {
 set periphery {
     addr_buf "address buffer"
     rowdec "row decoder"
-    strobe_buf "strobe buffer"
+    strobe_rd "read strobe buffer"
+    strobe_wr "write strobe buffer"
     write_drv "write driver"
 }
 

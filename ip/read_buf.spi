@@ -10,7 +10,7 @@ xkpa kh  tb   vdd vdd sg13_lv_pmos w=0.15u l=0.50u $ weak, so a cell reading zer
 xkpe rbl rd_n kh  vdd sg13_lv_pmos w=0.15u l=0.50u $ enable in series; off while rd is low, so the keepers never fight
 
 * low keeper while rd is low
-xkn  rbl rd_n vss vss sg13_lv_nmos w=0.15u l=1.0u $ holds rbl low against 15 cells at ff 105 C; long for a slow read-off it wins
+xkn  rbl rd_n vss vss sg13_lv_nmos w=0.15u l=1.0u $ holds rbl 482 mV under the trip point against all 16 cells at ff 0.95 V 105 C (benches/keeper.sp); long, so a read beats it
 
 * output driver
 xop bit_out tb vdd vdd sg13_lv_pmos w={col_out_wp} l=0.13u $ logical-effort size for 10 fF

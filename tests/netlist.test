@@ -93,9 +93,9 @@ test only-transistors {every block holds kit transistors, own blocks and wire es
     set problems
 } -result {}
 
-test every-block {the top level reaches every block} -body {
+test every-block {the top level or its wire estimates reach every block} -body {
     set reached {}
-    set queue {sram16x16}
+    set queue {sram16x16 decoder_wires row_wires bit_wires}
     while {[llength $queue]} {
         set queue [lassign $queue name]
         if {$name in $reached} { continue }

@@ -6,7 +6,8 @@ periph idle current: each block in its idle state on its own supply
 .include sg13g2_stdcell.spice
 .include ../../ip/sizes.spi
 .include ../../ip/addr_buf.spi
-.include ../../ip/strobe_buf.spi
+.include ../../ip/strobe_rd.spi
+.include ../../ip/strobe_wr.spi
 .include ../../ip/rowdec.spi
 .include ../../ip/write_drv.spi
 .options method=gear reltol=1e-4
@@ -38,8 +39,8 @@ xrow_off lo hi hi hi lo lo wwl_off rwl_off rwl_b_off vdd_row_off vss rowdec
 xrow_on hi hi hi hi lo lo wwl_on rwl_on rwl_b_on vdd_row_on vss rowdec
 
 * strobe buffers with their strobes low
-xsrd lo rd_i rd_n vdd_strobe_rd vss strobe_buf wn1={rd_n_wn} wp1={rd_n_wp} wn2={rd_i_wn} wp2={rd_i_wp}
-xswr lo wr_i wr_n vdd_strobe_wr vss strobe_buf wn1={wr_n_wn} wp1={wr_n_wp} wn2={wr_i_wn} wp2={wr_i_wp}
+xsrd lo rd_i rd_n vdd_strobe_rd vss strobe_rd
+xswr lo wr_i vdd_strobe_wr vss strobe_wr
 
 * write drivers at both data levels
 xwd_lo lo wbl_lo wbl_b_lo vdd_data_lo vss write_drv

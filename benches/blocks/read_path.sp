@@ -6,9 +6,11 @@ read path: address buffers, row decoders and one drawn column
 .include sg13g2_stdcell.spice
 .include ../../ip/sizes.spi
 .include ../../ip/addr_buf.spi
-.include ../../ip/strobe_buf.spi
+.include ../../ip/strobe_rd.spi
+.include ../../ip/strobe_wr.spi
 .include ../../ip/rowdec.spi
 .include ../../ip/decoder.spi
+.include ../../ip/wires.spi
 .include ../../ip/write_drv.spi
 .include ../../build/extracted/column.spice
 .options method=gear reltol=1e-4
@@ -50,10 +52,9 @@ xbuf_rd rd rd_src vdd vss sg13g2_buf_2
 xbuf_wr wr low_src vdd vss sg13g2_buf_2
 xbuf_bit bit_in low_src vdd vss sg13g2_buf_2
 
-* strobe buffers and the rd_n feed, as in the top level
-xsrd rd rd_i rd_n vdd vss strobe_buf wn1={rd_n_wn} wp1={rd_n_wp} wn2={rd_i_wn} wp2={rd_i_wp}
-xswr wr wr_i wr_n vdd vss strobe_buf wn1={wr_n_wn} wp1={wr_n_wp} wn2={wr_i_wn} wp2={wr_i_wp}
-cw_rd_n rd_n vss 1.50f
+* strobe buffers, as in the top level
+xsrd rd rd_i rd_n vdd vss strobe_rd
+xswr wr wr_i vdd vss strobe_wr
 
 * rd_n pins of the other 15 read buffers and their extracted wire
 xrd_n_enable vdd rd_n vdd vdd sg13_lv_pmos w=2.25u l=0.50u $ 15 x 0.15 um, as in read_buf
@@ -66,6 +67,7 @@ xdec addr0 addr1 addr2 addr3 wr_i rd_i
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15
 + vdd vss decoder
+xbus xdec.a_n0 xdec.a0 xdec.a_n1 xdec.a1 xdec.a_n2 xdec.a2 xdec.a_n3 xdec.a3 wr_i rd_i rd_n vss decoder_wires
 
 * other columns on each row
 xload0 wwl0 rwl0 rwl_b0 vdd vss row_load

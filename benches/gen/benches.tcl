@@ -3,8 +3,10 @@
 
 set out_dir [expr {$argc > 0 ? [lindex $argv 0] : "benches"}]
 source [file join [file dirname [info script]] measure.tcl]
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib netlist.tcl]
-set ip_dir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] ip]
+set project_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $project_root lib netlist.tcl]
+source [file join $project_root layout floorplan.tcl]
+set ip_dir [file join $project_root ip]
 set words 16
 set bits 16
 set abits 4
@@ -76,8 +78,8 @@ proc probes {prefix count} {
 }
 
 set macro_files {
-    sizes bit_half bitcell read_buf column write_drv rowdec addr_buf strobe_buf
-    decoder sram16x16
+    sizes bit_half bitcell read_buf column write_drv rowdec addr_buf strobe_rd
+    strobe_wr decoder sram16x16 wires
 }
 
 proc header {title {files {}}} {
@@ -98,7 +100,7 @@ proc header {title {files {}}} {
 
 # macro on its own supply, inputs through sg13g2_buf_2 on the bench supply
 proc fixture {} {
-    global bits abits
+    global bits abits words
     set lines {}
     lappend lines "* supplies"
     lappend lines "vdd vdd 0 \{vdd\}"
@@ -113,6 +115,8 @@ proc fixture {} {
     lappend lines "* macro and its loads"
     lappend lines "xdut [seq addr $abits] [seq bit_in $bits] wr rd [seq bit_out $bits] vdd 0 sram16x16"
     for {set b 0} {$b < $bits} {incr b} { lappend lines "cload$b bit_out$b 0 10f" }
+    lappend lines ""
+    lappend lines {*}[floorplan::wire_lines xdut. xdut.xdec. 0 [seq bit_out $bits]]
     return $lines
 }
 
@@ -166,7 +170,7 @@ proc pattern_word {pattern word} {
     return [expr {$pattern eq "inverse" ? [inverse $value] : $value}]
 }
 
-proc function_bench {} {
+proc function_bench {name title written patterns} {
     global words bits abits
 
     set write_high 5.0
@@ -179,13 +183,13 @@ proc function_bench {} {
     set checks {}
     set time 2.0
 
-    start_inputs [park_word 0] [checkerboard 0]
+    start_inputs [park_word [lindex $written 0]] [checkerboard [lindex $written 0]]
 
-    foreach pattern {checkerboard inverse} {
+    foreach pattern $patterns {
         # write pass
         pin_set rd $time 1
         set time [expr {$time + $write_low}]
-        for {set w 0} {$w < $words} {incr w} {
+        foreach w $written next [concat [lrange $written 1 end] [lindex $written 0]] {
             set data [pattern_word $pattern $w]
             bus_set addr $abits $time $w
             bus_set bit_in $bits $time $data
@@ -198,14 +202,15 @@ proc function_bench {} {
             set park [park_word $w]
             pin_set wr $time 0
             bus_set addr $abits $time $park
-            bus_set bit_in $bits $time [pattern_word $pattern [expr {($w + 1) % $words}]]
+            bus_set bit_in $bits $time [pattern_word $pattern $next]
             set time [expr {$time + $write_low}]
             lappend checks [list [expr {$time - $margin}] $memory($park) "word $park after write $w"]
         }
 
         # read pass, rd low before every fourth word
-        for {set w 0} {$w < $words} {incr w} {
-            if {$w % 4 == 0} {
+        set index 0
+        foreach w $written {
+            if {$index % 4 == 0} {
                 pin_set rd $time 0
                 bus_set addr $abits $time $w
                 set time [expr {$time + $rd_low}]
@@ -216,6 +221,7 @@ proc function_bench {} {
             }
             set time [expr {$time + $read_slot}]
             lappend checks [list [expr {$time - $margin}] $memory($w) "read word $w"]
+            incr index
         }
         pin_set rd $time 0
         set time [expr {$time + $rd_low}]
@@ -223,7 +229,7 @@ proc function_bench {} {
     }
     set stop [expr {$time + 1.0}]
 
-    set lines [header "sram16x16 function bench"]
+    set lines [header $title]
     lappend lines {*}[fixture]
     lappend lines ""
     lappend lines "* stored data at start: inverse checkerboard"
@@ -234,7 +240,7 @@ proc function_bench {} {
     lappend lines ""
     lappend lines "* wrong bits"
     lappend lines {*}[measure::wrong_bits errors $checks $bits "v(bit_out%d)"]
-    write_deck function $lines
+    write_deck $name $lines
 }
 
 # ---------------------------------------------------------------- read
@@ -500,7 +506,7 @@ proc onehot_bench {} {
     set stop [expr {$start + $words * $slot}]
 
     set rows [concat [seq wwl $words] [seq rwl $words] [seq rwl_b $words]]
-    set lines [header "sram16x16 decoder one-hot bench" {sizes rowdec addr_buf strobe_buf decoder}]
+    set lines [header "sram16x16 decoder one-hot bench" {sizes rowdec addr_buf strobe_rd strobe_wr decoder wires}]
     lappend lines "* loads of one row: the gates of 16 cells, and 16 times the wire that the"
     lappend lines "* drawn column's extraction gives each row line (wwl 2.40, rwl 1.99, rwl_b 1.05 fF)"
     lappend lines ".subckt row_load wwl rwl rwl_b vdd vss"
@@ -521,16 +527,18 @@ proc onehot_bench {} {
     }
     lappend lines ""
     lappend lines "* strobe buffers and the 16 read buffers' keeper gates on rd_n"
-    lappend lines "xsrd rd rd_i rd_n vdd 0 strobe_buf wn1=\{rd_n_wn\} wp1=\{rd_n_wp\} wn2=\{rd_i_wn\} wp2=\{rd_i_wp\}"
-    lappend lines "xswr wr wr_i wr_n vdd 0 strobe_buf wn1=\{wr_n_wn\} wp1=\{wr_n_wp\} wn2=\{wr_i_wn\} wp2=\{wr_i_wp\}"
+    lappend lines "xsrd rd rd_i rd_n vdd 0 strobe_rd"
+    lappend lines "xswr wr wr_i vdd 0 strobe_wr"
     lappend lines {*}[gate_load read_buf rd_n $bits rd_n 0]
-    lappend lines "crd_n rd_n 0 21.8f \$ 16 columns of 1.27 fF extracted, plus 1.5 fF of feed"
+    lappend lines "crd_n rd_n 0 20.3f \$ 16 columns of 1.27 fF extracted"
     lappend lines ""
     lappend lines "* decoder and its rows"
     lappend lines "xdec [seq addr $abits] wr_i rd_i $rows vdd 0 decoder"
     for {set r 0} {$r < $words} {incr r} {
         lappend lines "xrow$r wwl$r rwl$r rwl_b$r vdd 0 row_load"
     }
+    lappend lines ""
+    lappend lines {*}[floorplan::wire_lines "" xdec. 0]
     lappend lines ""
     lappend lines ".tran 200p [format %.1fn $stop]"
     lappend lines ".save [join [lmap name $rows {format v(%s) $name}] { }]"
@@ -583,8 +591,41 @@ proc leakage_bench {} {
 # ---------------------------------------------------------------- energy
 # One write and one read of word 3 with every data and address bit toggling:
 # 0x0000 becomes 0xFFFF, then bit_out rises and returns low after rd falls.
-proc energy_bench {} {
-    global words bits abits
+# Block families of the top level, each on its own supply in the split copy
+set families {xcol column xwd write_drv xsrd strobe xswr strobe xdec decoder}
+
+# A copy of the top level, sram16x16_split, with each block family on its
+# own supply pin
+proc split_top {} {
+    global ip_dir families
+    set lines {}
+    set supplies [lsort -unique [dict values $families]]
+    foreach line [netlist::lines [files::read_text [file join $ip_dir sram16x16.spi]]] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set ports [lrange $words 2 end]
+                set at [lsearch -exact $ports vdd]
+                lappend lines ".subckt sram16x16_split [lreplace $ports $at $at {*}[lmap family $supplies {format vdd_%s $family}]]"
+            }
+            .ends* { lappend lines ".ends sram16x16_split" }
+            x* {
+                set family ""
+                dict for {prefix name} $families {
+                    if {[string match $prefix* [lindex $words 0]]} { set family $name }
+                }
+                if {$family eq ""} { error "split top level: no family for [lindex $words 0]" }
+                set at [lsearch -exact $words vdd]
+                lappend lines [join [lreplace $words $at $at vdd_$family] " "]
+            }
+            default { error "split top level: unexpected line: $line" }
+        }
+    }
+    return $lines
+}
+
+proc energy_bench {{split 0}} {
+    global words bits abits families
 
     set word 3
     set start 2.0
@@ -603,8 +644,23 @@ proc energy_bench {} {
     pin_set rd $t_read 1
     pin_set rd [expr {$t_read + $read}] 0
 
-    set lines [header "sram16x16 energy bench"]
-    lappend lines {*}[fixture]
+    set window "from=[format %.3fn [expr {$start - 0.5}]] to=[format %.3fn $t_end]"
+    if {$split} {
+        set lines [header "sram16x16 energy bench, each block family on its own supply"]
+        lappend lines "* top level with a supply pin for each block family"
+        lappend lines {*}[split_top] ""
+        set supplies [lsort -unique [dict values $families]]
+        foreach line [fixture] {
+            if {[string match "xdut *" $line]} {
+                set line [string map [list " vdd 0 sram16x16" " [join [lmap family $supplies {format vdd_%s $family}] { }] 0 sram16x16_split"] $line]
+                foreach family $supplies { lappend lines "vdd_$family vdd_$family 0 \{vdd\}" }
+            }
+            lappend lines $line
+        }
+    } else {
+        set lines [header "sram16x16 energy bench"]
+        lappend lines {*}[fixture]
+    }
     lappend lines ""
     lappend lines "* stored data: word $word zeros, checkerboard elsewhere"
     for {set w 0} {$w < $words} {incr w} {
@@ -612,20 +668,37 @@ proc energy_bench {} {
     }
     lappend lines ""
     lappend lines ".tran 200p [format %.1fn [expr {$t_end + 0.5}]]"
-    lappend lines ".save i(vdd) v(bit_out0) v([cell_node 0 $word q])"
-    lappend lines ".meas tran charge integ i(vdd) from=[format %.3fn [expr {$start - 0.5}]] to=[format %.3fn $t_end]"
-    lappend lines ".meas tran cycle_pj param='-charge*vdd*1e12'"
+    if {$split} {
+        set saves {}
+        set terms {}
+        foreach family $supplies {
+            lappend saves i(vdd_$family)
+            lappend lines ".meas tran charge_$family integ i(vdd_$family) $window"
+            lappend lines ".meas tran ${family}_pj param='-charge_$family*vdd*1e12'"
+            lappend terms ${family}_pj
+        }
+        lappend lines ".meas tran cycle_pj param='[join $terms +]'"
+        lappend lines ".save [join $saves { }] v(bit_out0) v([cell_node 0 $word q])"
+    } else {
+        lappend lines ".save i(vdd) v(bit_out0) v([cell_node 0 $word q])"
+        lappend lines ".meas tran charge integ i(vdd) $window"
+        lappend lines ".meas tran cycle_pj param='-charge*vdd*1e12'"
+    }
 
     # data check, so a cycle that fails to write or read does not pass as cheap
     lappend lines ".meas tran stored find v([cell_node 0 $word q]) at=[format %.3fn $t_read]"
     lappend lines ".meas tran read_high find v(bit_out0) at=[format %.3fn [expr {$t_read + $read - 0.1}]]"
     lappend lines ".meas tran cycle_ok param='(stored > 0.8*vdd) * (read_high > 0.8*vdd)'"
-    write_deck energy $lines
+    write_deck [expr {$split ? "energy_split" : "energy"} ] $lines
 }
 
-function_bench
+set every_word {}
+for {set w 0} {$w < $words} {incr w} { lappend every_word $w }
+function_bench function "sram16x16 function bench" $every_word {checkerboard inverse}
+function_bench short "sram16x16 short function bench" {0 5 10 15} {checkerboard}
 onehot_bench
 read_bench
 write_bench
 leakage_bench
 energy_bench
+energy_bench 1
