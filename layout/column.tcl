@@ -14,6 +14,14 @@ set rows 16
 
 start_layout column {bitcell.mag readbuf.mag bc_*.mag rb_*.mag}
 
+# Via1 onto rbl, with its Metal1 caps across the line and its Metal2 caps
+# along it, so the Metal2 keeps its spacing to the next column's wbl
+proc rbl_via {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
 # bit cell devices, each drawn once
 foreach {dev kind} {pu pmos pd nmos ax nmos rp pmos rn nmos tn nmos tp pmos} {
     set dc($dev) [device bc_$dev $kind $w($dev) $l($dev)]
@@ -48,9 +56,9 @@ set x_rbl_n [expr {$x_rq + 2 * $dc(tn)}]
 set x_rq_t [expr {$x_rq + 0.51}]
 set x_tp [expr {$x_rq_t + $dc(tp)}]
 set x_rbl_p [expr {$x_rq_t + 2 * $dc(tp)}]
-set x_rbl [expr {max($x_rbl_n, $x_rbl_p) + 0.28}]
+set x_rbl [expr {max($x_rbl_n, $x_rbl_p) + 0.26}]
 set cell_l [expr {-($x_wl + 0.205)}]
-set cell_r [expr {$x_rbl + 0.205}]
+set cell_r [expr {$x_rbl + 0.225}]
 set pc_x 0.25
 set bar_in [expr {$pc_x + 0.08 + 0.22}]
 
@@ -148,17 +156,21 @@ rect m3 $cell_l [expr {$y2 - 0.1}] $cell_r [expr {$y2 + 0.1}]
 rect m1 [expr {$x_rq - 0.08}] [expr {$y_n - 0.08}] [expr {$x_rq + 0.08}] [expr {$y_c(rp) + 0.08}]
 rect m1 [expr {$x_rq - 0.08}] [expr {$y_c(tp) - 0.08}] [expr {$x_rq_t + 0.08}] [expr {$y_c(tp) + 0.08}]
 
-# bit lines on Metal2
+# Bit lines on Metal2. The wbl vias sit near the cell's left edge, so their
+# caps run along the line and keep Metal1 and Metal2 clear of the next
+# column's rbl. Their cuts then lie more than the least via spacing from
+# rbl's, which Magic's GDS input would join into one contact.
 foreach side {-1 1} {
     set x [expr {$side * $x_w}]
     set xl [expr {$side * $x_wl}]
-    rect m1 [expr {min($x, $xl) - 0.13}] [expr {$y_n - 0.105}] [expr {max($x, $xl) + 0.13}] [expr {$y_n + 0.105}]
-    via1 $xl $y_n h
+    set ends [lsort -real [list [expr {$x - $side * 0.13}] [expr {$xl + $side * 0.105}]]]
+    rect m1 [lindex $ends 0] [expr {$y_n - 0.105}] [lindex $ends 1] [expr {$y_n + 0.105}]
+    via1 $xl $y_n v
     rect m2 [expr {$xl - 0.1}] 0 [expr {$xl + 0.1}] $cell_h
 }
 foreach {x y} [list $x_rbl_n $y_n $x_rbl_p $y_c(tp)] {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.105}] [expr {$x_rbl + 0.13}] [expr {$y + 0.105}]
-    via1 $x_rbl $y h
+    rbl_via $x_rbl $y
 }
 rect m2 [expr {$x_rbl - 0.1}] 0 [expr {$x_rbl + 0.1}] $cell_h
 
@@ -243,12 +255,12 @@ set x_ac [expr {$x_tb + 0.08 + 0.18 + 0.08}]
 polycontact $x_ac $f_rbl v
 rect poly [expr {$x_a - $l(trn) / 2}] [expr {$f_rbl - 0.15}] [expr {$x_ac + 0.15}] [expr {$f_rbl + 0.15}]
 rect m1 [expr {$x_ac - 0.08}] [expr {$f_rbl - 0.08}] [expr {$x_rbl + 0.145}] [expr {$f_rbl + 0.08}]
-via1 $x_rbl $f_rbl h
+rbl_via $x_rbl $f_rbl
 
 # rbl to the keepers' drains
 foreach dev {kn kpe} {
     rect m1 [expr {$x_rp - 0.13}] [expr {$f_c($dev) - 0.105}] [expr {$x_rbl + 0.145}] [expr {$f_c($dev) + 0.105}]
-    via1 $x_rbl $f_c($dev) h
+    rbl_via $x_rbl $f_c($dev)
 }
 rect m2 [expr {$x_rbl - 0.1}] 0 [expr {$x_rbl + 0.1}] [expr {max($f_c(kpe), $f_rbl) + 0.145}]
 
