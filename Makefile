@@ -30,11 +30,19 @@ rebuilt:
 	$(TCLSH) benches/gen/benches.tcl build/gen/benches
 	$(TCLSH) doc/datasheet.tcl build/doc
 
-# draw the column into build/layout; Magic ends well even when the script fails, so check its GDS
+# Draw the leaves and then the macro into build/layout. Magic ends well even
+# when a script fails, so check each GDS.
+LEAVES := column rowdec write_drv addr_buf strobe_rd strobe_wr
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 layout:
-	rm -f build/layout/column.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl </dev/null
-	test -s build/layout/column.gds
+	rm -f $(patsubst %,build/layout/%.gds,$(LEAVES) sram16x16) build/layout/sram16x16.lef
+	for cell in $(LEAVES) sram16x16; do \
+	    $(MAGIC_RUN) layout/$$cell.tcl </dev/null >build/layout_$$cell.log 2>&1; \
+	    test -s build/layout/$$cell.gds || { tail -n 20 build/layout_$$cell.log; echo "layout: $$cell failed" >&2; exit 1; }; \
+	    echo "layout: drew $$cell"; \
+	done
+	test -s build/layout/sram16x16.lef
 
 tests:
 	$(TCLSH) tests/all.tcl

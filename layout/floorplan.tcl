@@ -9,12 +9,12 @@ namespace eval floorplan {
     variable row_pitch 3.02
     variable column_pitch 5.615
     variable column_left -1.505
-    variable column_foot -5.26
-    variable column_foot_metal -4.96
+    variable column_foot -5.25
+    variable column_foot_metal -4.95
     variable column_rd_n -2.255
-    variable left_width 10.0
-    variable rowdec_width 14.0
-    variable write_height 15.0
+    variable rowdec_width 20.465
+    variable write_height 12.41
+    variable widths {addr_buf 8.40 strobe_rd 12.00 strobe_wr 9.60}
 
     # spacing
     variable gap 1.0
@@ -24,14 +24,17 @@ namespace eval floorplan {
     # bus lines from left to right
     variable bus {a_n0 a0 a_n1 a1 a_n2 a2 a_n3 a3 wr_i rd_i rd_n}
 
-    # left block: cell, row, input pin, and each output with its track
+    # Left block, right-aligned at left_width: cell, lowest row, input pin,
+    # and each output with its track. strobe_rd spans rows 10 and 11, so it
+    # starts on an even row and is placed as drawn.
+    variable left_width 12.00
     variable left {
         addr_buf 15 addr0 {a_n0 0.80 a0 2.15}
         addr_buf 14 addr1 {a_n1 0.80 a1 2.15}
         addr_buf 13 addr2 {a_n2 0.80 a2 2.15}
         addr_buf 12 addr3 {a_n3 0.80 a3 2.15}
-        strobe_wr 11 wr {wr_i 2.15}
         strobe_rd 10 rd {rd_n 0.80 rd_i 2.15}
+        strobe_wr 9 wr {wr_i 2.15}
     }
     variable input_track 1.25
 
@@ -101,6 +104,7 @@ proc floorplan::segments {} {
     variable abits
     variable left
     variable left_width
+    variable input_track
     variable rowdec_inputs
     variable gap
     variable column_foot
@@ -112,9 +116,12 @@ proc floorplan::segments {} {
     set y0 [array_y]
     set x_rowdec [rowdec_x]
 
-    # left block outputs on Metal1 to their bus lines
+    # left block inputs on Metal3 from the macro's edge, outputs on Metal1
+    # to their bus lines
     set taps {}
     foreach {cell r pin outputs} $left {
+        set y [expr {$y0 + [row_y $r $input_track]}]
+        lappend segments [list $pin m3 0 $y [expr {$left_width - [dict get $floorplan::widths $cell]}] $y]
         foreach {net track} $outputs {
             set y [expr {$y0 + [row_y $r $track]}]
             lappend segments [list $net m1 $left_width $y [bus_x $net] $y]

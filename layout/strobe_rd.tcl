@@ -1,0 +1,169 @@
+# sram16x16 read strobe buffer layout
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+# the drawn devices: name here, netlist, device there
+read_sizes {
+    rd_n_n strobe_rd.spi xrd_n_n  rd_n_p strobe_rd.spi xrd_n_p
+    rd_i_n strobe_rd.spi xrd_i_n  rd_i_p strobe_rd.spi xrd_i_p
+}
+
+start_layout strobe_rd {srd_*.mag}
+
+# Two rows, the upper one mirrored, each holding half of every device.
+# Row: vss rail at y = 0, vdd rail on top. The n band starts 0.30 um above
+# the ties' pSD (pSD.j), the p band ends where its pSD stays 0.03 um off the
+# n ties (pSD.i, pSD.d1), and the gap between them holds the NWell edge
+# 0.31 um from both (NW.c, NW.d). The band heights split the 1.44 um left
+# between n and p for the narrowest cell at the present sizes.
+set prefix srd_
+set row_h 3.02
+set n_bot 0.48
+set p_lim [expr {$row_h - 0.48}]
+set gap 0.62
+set n_band 0.55
+set p_band 0.89
+
+# Fold a device into the fewest fingers that fit its band. The generator
+# draws finger widths on a 10 nm grid, so the fingers must also sum to within
+# 0.5 % of the netlist's width, which keeps LVS (1 %) clear.
+proc fold {dev kind width band} {
+    global prefix l nf wf dc pitch
+    set n [expr {int(ceil($width / $band - 1e-6))}]
+    while {1} {
+        set finger [expr {round(100 * $width / $n) / 100.0}]
+        if {$finger <= $band + 1e-6 && abs($n * $finger - $width) <= 0.005 * $width} {
+            break
+        }
+        incr n
+    }
+    set nf($dev) $n
+    set wf($dev) $finger
+    set dc($dev) [device $prefix$dev $kind $finger $l($dev) nf $n]
+    set pitch($dev) [expr {2.0 * $dc($dev) / $n}]
+    puts [format "%s%s: %d fingers of %.2f um, %.3f um for %.3f um" \
+        $prefix $dev $n $finger [expr {$n * $finger}] $width]
+}
+
+# Inverter with its first sources at x: sources strapped to the rails, gates
+# joined by a poly bar in the gap with the input contact at its left end, and
+# drains joined by a Metal1 bus over the bar. Returns the x of its last contact.
+proc inverter {x n p} {
+    global prefix row_h n_top p_bot y_g l nf wf pitch dc
+    set y_c($n) [expr {$n_top - $wf($n) / 2}]
+    set y_c($p) [expr {$p_bot + $wf($p) / 2}]
+    set rail($n) 0
+    set rail($p) $row_h
+    set last 0
+    set bar_end 0
+    foreach dev [list $n $p] {
+        place $prefix$dev [expr {$x + $dc($dev)}] $y_c($dev)
+        for {set k 0} {$k <= $nf($dev)} {incr k} {
+            set xc [expr {$x + $k * $pitch($dev)}]
+            set end [expr {$k % 2 ? $y_g : $rail($dev)}]
+            rect m1 [expr {$xc - 0.08}] [expr {min($y_c($dev), $end)}] [expr {$xc + 0.08}] [expr {max($y_c($dev), $end)}]
+            if {$k % 2} { set drain $xc }
+        }
+        set last [expr {max($last, $x + $nf($dev) * $pitch($dev))}]
+        set last_drain($dev) $drain
+        set bar_end [expr {max($bar_end, $x + ($nf($dev) - 0.5) * $pitch($dev) + $l($dev) / 2)}]
+    }
+
+    # join the gates and draw the input contact
+    rect poly [expr {$x - 0.06}] [expr {$n_top + 0.07}] $bar_end [expr {$p_bot - 0.07}]
+    polycontact [expr {$x + 0.09}] $y_g h
+
+    # join the drains
+    set first [expr {$x + min($pitch($n), $pitch($p))}]
+    rect m1 [expr {$first - 0.08}] [expr {$y_g - 0.1}] \
+        [expr {max($last_drain($n), $last_drain($p)) + 0.08}] [expr {$y_g + 0.1}]
+    return $last
+}
+
+# fold half of each device into each row
+foreach {dev kind band} [list rd_n_n nmos $n_band rd_n_p pmos $p_band rd_i_n nmos $n_band rd_i_p pmos $p_band] {
+    fold $dev $kind [expr {$w($dev) / 2}] $band
+}
+set n_top [expr {$n_bot + max($wf(rd_n_n), $wf(rd_i_n))}]
+set p_bot [expr {$n_top + $gap}]
+set y_g [expr {$n_top + $gap / 2}]
+if {$p_bot + max($wf(rd_n_p), $wf(rd_i_p)) > $p_lim + 1e-6} {
+    error "strobe_rd: the p band does not fit the row"
+}
+
+# find the x of the stages and of the columns that leave them
+set x_in 0.49
+set x_n [expr {$x_in + 0.11}]
+set x_n_end [expr {$x_n + max($nf(rd_n_n) * $pitch(rd_n_n), $nf(rd_n_p) * $pitch(rd_n_p))}]
+set x_i [expr {$x_n_end + 0.51}]
+set x_out [expr {$x_i + $nf(rd_i_p) * $pitch(rd_i_p) + 0.39}]
+set x_via [expr {$x_i + $nf(rd_i_n) * $pitch(rd_i_n) + 0.415}]
+set x_join $x_n_end
+set x_tie [g [expr {($x_in + $x_join) / 2}]]
+set cell_w [expr {0.6 * ceil(max($x_out + 0.38, $x_via + 0.405) / 0.6 - 1e-6)}]
+
+load srd_row
+
+# place the rd_n stage, then the rd_i stage
+inverter $x_n rd_n_n rd_n_p
+inverter $x_i rd_i_n rd_i_p
+
+# run the rd_n bus on to the rd_i stage's input, the rd_i bus past its last PMOS
+rect m1 [expr {$x_n + $pitch(rd_n_n) - 0.08}] [expr {$y_g - 0.1}] [expr {$x_i + 0.22}] [expr {$y_g + 0.1}]
+rect m1 [expr {$x_i + $pitch(rd_i_n) - 0.08}] [expr {$y_g - 0.1}] [expr {$x_out + 0.08}] [expr {$y_g + 0.1}]
+
+# Draw the supplies and ties. The width is a whole number of tie pitches, so
+# the ties of cells of any width line up whether they are aligned left or right.
+rect psd 0.03 -0.15 [expr {$cell_w - 0.03}] 0.15
+rect m1 0 -0.15 $cell_w 0.15
+rect nwell 0 $y_g $cell_w [expr {$row_h + 0.45}]
+rect nsd 0.24 [expr {$row_h - 0.15}] [expr {$cell_w - 0.24}] [expr {$row_h + 0.15}]
+rect m1 0 [expr {$row_h - 0.15}] $cell_w [expr {$row_h + 0.15}]
+for {set x 0.6} {$x < $cell_w - 0.3} {set x [expr {$x + 0.6}]} {
+    rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
+    rect nsc [expr {$x - 0.08}] [expr {$row_h - 0.08}] [expr {$x + 0.08}] [expr {$row_h + 0.08}]
+}
+
+# drop vias for the lines that join the rows: rd, rd_n, rd_i and vss
+via1 $x_in $y_g h
+via1 $x_join $y_g h
+via1 $x_out $y_g h
+via1 $x_tie 0 h
+
+save srd_row
+
+load strobe_rd
+set top [expr {2 * $row_h}]
+place srd_row 0 0
+place srd_row 0 $top v
+
+# join the rows on Metal2
+foreach x [list $x_in $x_out] {
+    rect m2 [expr {$x - 0.1}] $y_g [expr {$x + 0.1}] [expr {$top - $y_g}]
+}
+rect m2 [expr {$x_join - 0.1}] 0.7 [expr {$x_join + 0.1}] [expr {$top - $y_g}]
+rect m2 [expr {$x_tie - 0.1}] 0 [expr {$x_tie + 0.1}] $top
+
+# bring rd down from its Metal3 pin to the lower row's first gate bar
+rect m3 0 1.15 $x_in 1.35
+rect m3 [expr {$x_in - 0.145}] [expr {min(1.15, $y_g - 0.1)}] [expr {$x_in + 0.145}] [expr {max(1.35, $y_g + 0.1)}]
+via2 $x_in $y_g h
+
+# turn rd_i up to its track in the lower row
+rect m1 [expr {$x_out - 0.08}] [expr {$y_g - 0.1}] [expr {$x_out + 0.08}] 2.25
+rect m1 [expr {$x_out - 0.08}] 2.05 $cell_w 2.25
+
+# carry rd_n over the lower rd_i stage on Metal2
+rect m2 [expr {$x_join - 0.1}] 0.7 [expr {$x_via + 0.1}] 0.9
+via1 $x_via 0.8 v
+rect m1 [expr {$x_via - 0.105}] 0.7 $cell_w 0.9
+
+# label the ports
+tag rd m3 0.1 1.25
+tag rd_n m1 [expr {$cell_w - 0.1}] 0.8
+tag rd_i m1 [expr {$cell_w - 0.1}] 2.15
+tag vss m1 [expr {$cell_w / 2}] 0
+tag vdd m1 [expr {$cell_w / 2}] $row_h
+
+finish_layout strobe_rd
+quit -noprompt
