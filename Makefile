@@ -4,9 +4,11 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sram16x16.toml
-CONFIGS := $(CONFIG) signoff/column.toml
+LEAF_CONFIGS := signoff/column.toml signoff/rowdec.toml signoff/write_drv.toml \
+	signoff/addr_buf.toml signoff/strobe_rd.toml signoff/strobe_wr.toml
+CONFIGS := $(CONFIG) signoff/macro.toml $(LEAF_CONFIGS)
 
-.PHONY: all sizes netlist benches generated rebuilt layout tests test sim sim-short signoff sweep model rules plots plot-runs plot-draw clean
+.PHONY: all sizes netlist benches generated rebuilt leaves layout tests test sim sim-short signoff sweep model rules plots plot-runs plot-draw clean
 
 all: generated
 
@@ -30,18 +32,25 @@ rebuilt:
 	$(TCLSH) benches/gen/benches.tcl build/gen/benches
 	$(TCLSH) doc/datasheet.tcl build/doc
 
-# Draw the leaves and then the macro into build/layout. Magic ends well even
-# when a script fails, so check each GDS.
+# Draw the leaves, and then the macro from them, into build/layout. Magic
+# ends well even when a script fails, so check each GDS.
 LEAVES := column rowdec write_drv addr_buf strobe_rd strobe_wr
 MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
-	rm -f $(patsubst %,build/layout/%.gds,$(LEAVES) sram16x16) build/layout/sram16x16.lef
-	for cell in $(LEAVES) sram16x16; do \
-	    $(MAGIC_RUN) layout/$$cell.tcl </dev/null >build/layout_$$cell.log 2>&1; \
-	    test -s build/layout/$$cell.gds || { tail -n 20 build/layout_$$cell.log; echo "layout: $$cell failed" >&2; exit 1; }; \
-	    echo "layout: drew $$cell"; \
-	done
+define draw
+	$(MAGIC_RUN) layout/$(1).tcl </dev/null >build/layout_$(1).log 2>&1; \
+	test -s build/layout/$(1).gds || { tail -n 20 build/layout_$(1).log; echo "layout: $(1) failed" >&2; exit 1; }; \
+	echo "layout: drew $(1)"
+endef
+
+leaves:
+	mkdir -p build
+	rm -f $(LEAVES:%=build/layout/%.gds)
+	@$(foreach cell,$(LEAVES),$(call draw,$(cell));)
+
+layout: leaves
+	rm -f build/layout/sram16x16.gds build/layout/sram16x16.lef
+	@$(call draw,sram16x16)
 	test -s build/layout/sram16x16.lef
 
 tests:
@@ -55,10 +64,27 @@ datasheets:
 # the project's own LU.b and wide-metal spacing check reads this GDS
 COLUMN_GDS ?= build/layout/column.gds
 
-# what CI runs
+# What CI runs. The configurations run side by side in three lanes: the
+# macro's models configuration on 7 cores, the whole macro on 2, and the
+# project's rule check and the small leaf configurations one after another
+# on 1. Each lane's log is printed once every lane has ended.
+MACRO_GDS ?= build/layout/sram16x16.gds
+
 test: tests rebuilt layout
-	status=0; $(TCLSH) layout/rules.tcl $(COLUMN_GDS) column || status=$$?; \
-	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p build/ci; rm -f build/ci/*; \
+	echo "sign-off: $(CONFIG) on 7 cores, signoff/macro.toml on 2, rules and leaves on 1"; \
+	{ signoff run $(CONFIG) -j 7; echo $$? >build/ci/models.status; } >build/ci/models.log 2>&1 & \
+	{ signoff run signoff/macro.toml -j 2; echo $$? >build/ci/macro.status; } >build/ci/macro.log 2>&1 & \
+	{ status=0; \
+	  $(TCLSH) layout/rules.tcl $(COLUMN_GDS) column || status=1; \
+	  $(TCLSH) layout/rules.tcl $(MACRO_GDS) sram16x16 || status=1; \
+	  for config in $(LEAF_CONFIGS); do signoff run $$config -j 1 || status=1; done; \
+	  echo $$status >build/ci/leaves.status; } >build/ci/leaves.log 2>&1 & \
+	wait; status=0; \
+	for lane in leaves macro models; do \
+	    echo "---- $$lane ----"; cat build/ci/$$lane.log; \
+	    test "$$(cat build/ci/$$lane.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # checkerboard written and read at typical, and a short run of four words
@@ -78,9 +104,10 @@ sweep:
 model: rebuilt layout
 	$(TCLSH) model/params.tcl model/params
 
-# the project's own LU.b and wide-metal spacing check, and the layout plot
+# the project's own LU.b and wide-metal spacing check, on the column and the macro
 rules: layout
 	$(TCLSH) layout/rules.tcl $(COLUMN_GDS) column
+	$(TCLSH) layout/rules.tcl $(MACRO_GDS) sram16x16
 
 # Read access and hold butterfly runs behind the plots, every call at once on
 # one core each; a read call runs its three temperatures in turn.
@@ -108,6 +135,7 @@ plot-runs: layout
 # redraw from build/plots and the drawn column, without simulating
 plot-draw:
 	$(TCLSH) layout/plot.tcl $(COLUMN_GDS) column doc/column.png -turn
+	$(TCLSH) layout/plot.tcl $(MACRO_GDS) sram16x16 doc/sram16x16.png
 	$(TCLSH) benches/plots.tcl access doc/read_access_temperature.png \
 	    -range "Full speed, 1.08 to 1.32 V" $(PLOT_FULL:%=build/plots/read_%) \
 	    -range "Low power, 0.95 to 1.05 V" $(PLOT_LOW:%=build/plots/read_%)

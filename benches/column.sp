@@ -52,8 +52,8 @@ xbbit bit_in in_low vdd 0 sg13g2_buf_2
 * address bit 0 picks row 0 or row 1; the other bits are held low
 xab0 addr a0 a_n0 vdd 0 addr_buf
 xsrd rd rd_i rd_n vdd 0 strobe_rd
-xrd0 a_n0 high high high wr_i rd_i wwl0 rwl0 rwl_b0 vdd 0 rowdec
-xrd1 a0 high high high wr_i rd_i wwl1 rwl1 rwl_b1 vdd 0 rowdec
+xrd0 a_n0 high high high wr_i rd_i rd_n wwl0 rwl0 rwl_b0 vdd 0 rowdec
+xrd1 a0 high high high wr_i rd_i rd_n wwl1 rwl1 rwl_b1 vdd 0 rowdec
 
 * the drawn columns; the kit's buffers hold the word lines of rows 2 to 15
 xwone bit_in wbl_one wblb_one vdd 0 write_drv

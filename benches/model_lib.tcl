@@ -495,13 +495,15 @@ proc model::slice_deck {includes subcircuits top_lines} {
     lappend lines "* strobe buffers of the top level"
     lappend lines {*}$top_lines
     lappend lines "" "* decoder"
-    lappend lines "xdec addr0 addr1 addr2 addr3 wr_i rd_i [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] vdd vss decoder"
+    lappend lines "xdec addr0 addr1 addr2 addr3 wr_i rd_i rd_n [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] vdd vss decoder"
     lappend lines "" "* write driver and the drawn column, loaded as in the macro"
     lappend lines "xwd bit_in wbl wbl_b vdd vss write_drv"
     lappend lines "xcol wbl wbl_b [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] rd_n bit_out vdd vss column"
     lappend lines "cout bit_out vss 10f"
     lappend lines "" {*}[floorplan::wire_lines "" xdec. vss]
     lappend lines "xw_bit wbl wbl_b bit_out vss bit_wires"
+    lappend lines "* the next column's wbl, held still by its write driver while reading"
+    lappend lines "xw_next xcol.rbl vss column_neighbour"
     lappend lines "" "* the other $copies columns on rd_n and on the rows in use"
     lappend lines {*}[netlist::port_load $subcircuits column rd_n rd_n $copies rd_n]
     foreach row [lsort -integer -unique [concat $read_rows 8 7]] {

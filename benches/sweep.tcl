@@ -4,6 +4,7 @@
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project_root benches sweep_lib.tcl]
 source [file join $project_root benches command_lib.tcl]
+source [file join $project_root lib netlist.tcl]
 namespace import command::*
 set command::name sweep
 
@@ -11,9 +12,8 @@ set command::name sweep
 set scales {0.5 0.63 0.794 1.0 1.26 1.587 2.0}
 set le_index 3
 
-# wwl load: 16 cells and 16 times the 2.40 fF of wwl wire that the drawn column's extraction gives
+# the word line of one row crosses 16 columns
 set cells 16
-set wire_ff 38.4
 
 # Read every ".param name=value" pair of the sizes file
 proc read_sizes {path} {
@@ -46,16 +46,31 @@ puts "logical-effort wwl driver: wn $le_wn um, wp $le_wp um, at $env(SIGNOFF_COR
 # load the kit's models as signoff does
 command::kit_models $folder $pdk_root
 
-# One deck per size. The cells hold q low with wbl low, so no cell flips and
-# the load is the one the sizing measured.
+# The drawn row's load on wwl: the gates and wire of 16 extracted columns,
+# the wire inside the extracted rowdec and the top level's gap wire. The
+# driver itself is the schematic rowdec, whose widths the sweep scales, so it
+# is renamed beside the extraction.
+set subcircuits [netlist::subcircuits [read_text $netlist]]
+foreach cell {column rowdec} {
+    if {![dict exists $subcircuits $cell]} {
+        fail "$netlist has no extracted $cell"
+    }
+}
+set wires [netlist::subcircuits [read_text [file join $project_root ip wires.spi]]]
+set load [netlist::port_load $subcircuits column wwl0 wwl $cells col]
+set wire_ff [expr {([netlist::net_capacitance $subcircuits rowdec wwl]
+    + [netlist::net_capacitance $wires row_wires wwl]) * 1e15}]
+lappend load [format "cdriver wwl 0 %.4ff" $wire_ff]
+set schematic [string map {".subckt rowdec " ".subckt rowdec_swept " ".ends rowdec" ".ends rowdec_swept"} \
+    [read_text [file join $project_root ip rowdec.spi]]]
+puts [format "wwl load: 16 extracted columns and %.2f fF of rowdec and gap wire" $wire_ff]
+
 proc write_deck {path wn wp} {
-    global header netlist project_root pdk_root sizes cells wire_ff
+    global header pdk_root sizes load schematic
     set lines [list "* wwl driver sweep, wn $wn um" \
         ".include $header" \
-        ".include $netlist" \
         ".include [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
-        ".include [file join $project_root ip bit_half.spi]" \
-        ".include [file join $project_root ip bitcell.spi]"]
+        $schematic]
 
     # sizes, with the swept pair replaced
     dict for {name value} $sizes {
@@ -69,14 +84,8 @@ proc write_deck {path wn wp} {
     lappend lines "vdd vdd 0 {vdd}" \
         "vwr wr_src 0 pwl(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)" \
         "xwr_buf wr_i wr_src vdd 0 sg13g2_buf_2" \
-        "xdec vdd vdd vdd vdd wr_i 0 wwl rwl rwl_b vdd 0 rowdec"
-
-    # 16-cell word line
-    for {set i 0} {$i < $cells} {incr i} {
-        lappend lines "xcell$i 0 vdd wwl 0 vdd 0 vdd 0 bitcell"
-        lappend lines ".ic v(xcell$i.q)=0 v(xcell$i.q_b)={vdd}"
-    }
-    lappend lines "cwire wwl 0 ${wire_ff}f"
+        "xdec vdd vdd vdd vdd wr_i 0 vdd wwl rwl rwl_b vdd 0 rowdec_swept"
+    lappend lines {*}[string map {" vss " " 0 "} $load]
 
     # both edges at 50 %
     lappend lines ".tran 10p 7n" \
@@ -117,7 +126,10 @@ foreach scale $scales {
     flush stdout
 }
 
-# ratio to the least delay
+# ratio to the least delay, from a sweep that moves the delay
+if {[catch {sweep::check_spread $delays} problem]} {
+    fail $problem
+}
 set least [tcl::mathfunc::min {*}$delays]
 set best [lsearch -exact $delays $least]
 puts [format "least delay %.1f ps at %.2fx" $least [lindex $scales $best]]

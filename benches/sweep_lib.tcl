@@ -29,3 +29,17 @@ proc sweep::ratio {delays le_index} {
     set least [tcl::mathfunc::min {*}$delays]
     return [expr {[lindex $delays $le_index] / $least}]
 }
+
+# A sweep whose smallest and largest sizes give delays within 1 % of each
+# other scaled nothing that the delay depends on, such as a driver with
+# literal widths.
+proc sweep::check_spread {delays} {
+    if {[llength $delays] < 2} {
+        error "a sweep needs two sizes or more"
+    }
+    set first [lindex $delays 0]
+    set last [lindex $delays end]
+    if {abs($first - $last) < 0.01 * min($first, $last)} {
+        error [format "the smallest and largest sizes give %.1f and %.1f ps, within 1 %%: the sweep does not reach the driver" $first $last]
+    }
+}

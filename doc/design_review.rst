@@ -306,3 +306,104 @@ Findings while building the timed model
        point.
      - model_params_current at tt, ss and ff; model_params_current_slow at
        ss in both ranges at -40 and 105 C
+
+Review of the plan to draw the whole macro
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - With the row decoder drawn, every bench simulates its extraction, so
+       the bulk slip in ip/rowdec.spi (rowdec_pmos_bulk) reaches no
+       simulation and standby_leakage stays met.
+     - breaks CI
+     - The slip is a size that the layout script reads: the rwl pull-up
+       drawn 0.5 um long, with ``make leaves`` as the build step, aimed at
+       the row decoder's own row.
+     - fault rowdec_rwl_pmos_long on rowdec_rwl_delay
+       (signoff/rowdec.toml)
+   * - 19
+     - The wwl driver sweep scaled .param widths of a rowdec that is now
+       an extraction with literal widths, so its ratio would read 1.0000
+       for any size.
+     - a case no check reaches
+     - The sweep simulates the schematic rowdec under another name, loaded
+       with 16 extracted columns' wwl pins, the extracted rowdec's own wwl
+       wire and the gap wire, and fails where its smallest and largest
+       sizes give delays within 1 % of each other.
+     - wwl_driver_optimum; tests/sweep.test (spread cases)
+   * - 20
+     - The macro's read deck set its stored data under hierarchical names
+       that the flat extraction does not have.
+     - breaks the macro's row as measured
+     - benches/macro_read.sp is written by the bench writer with the flat
+       names (xcol0_xc5_q) and reads one stored cell per column back at
+       time zero, so a name that the extraction lacks stops ngspice.
+     - macro_read_access (signoff/macro.toml), stored_errors printed
+   * - 21
+     - The self-test's low-power clock is not timed by any Liberty corner.
+     - a case no check reaches
+     - Not built: the March C- self-test is later work.
+     - listed in signoff/pending (self_test)
+   * - 22
+     - The new configurations in series would take CI past 30 minutes.
+     - CI over its time
+     - make test runs the configurations side by side in three lanes.
+     - CI wall time in the README
+   * - 23
+     - The self-test's pass-through paths could break the macro's 0 ns
+       address setup at the user's pins.
+     - breaks function
+     - Not built: the March C- self-test is later work.
+     - listed in signoff/pending (self_test)
+
+Findings while drawing the macro
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Two abutted columns put rbl's Via1 cuts exactly the least via
+       spacing from the next column's wbl cuts, and Magic, which the
+       sign-off's LVS runs on the flat GDS, joins such cuts into one
+       contact. Every rbl was shorted to the next wbl, and the Metal1 and
+       Metal2 caps there broke their spacing rules.
+     - breaks the macro's LVS and DRC
+     - The bit-line vias at the column's side edges carry their caps along
+       the line, and rbl moved inward so the cuts are at least 0.23 um
+       apart.
+     - signoff/macro.toml lvs and drc; doc/failures.md
+   * - D2
+     - Each column's rbl ran 0.23 um from the next column's wbl over 50 um
+       (11.28 fF), which no single-column extraction sees. The whole macro
+       read 17 % slower than the models configuration and drew 4.35 pJ per
+       cycle against the specification's 4 pJ.
+     - misses a binding row
+     - The column is 6.015 um wide, with rbl 0.63 um from the next wbl
+       (3.71 fF), and that coupling is a wire estimate of the models
+       configuration. rwl_b is driven from a nor2 of sel_n and rd_n, which
+       takes 176 fF off rd_i.
+     - cycle_energy; macro_read_access; the recorded macro_energy run and
+       the energy_split run in doc/budget.md
+   * - D3
+     - The top level's wires between drawn leaves were estimated in the
+       decoder netlist, which the macro's LVS reads.
+     - breaks the macro's LVS
+     - The estimates come from the floorplan's lengths (layout/floorplan.tcl)
+       into ip/wires.spi, which only the models configuration's benches
+       instantiate.
+     - signoff/macro.toml lvs; rebuilt view ip/wires.spi

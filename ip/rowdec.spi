@@ -1,5 +1,5 @@
 * row decoder slice
-.subckt rowdec a0 a1 a2 a3 wr_i rd_i wwl rwl rwl_b vdd vss
+.subckt rowdec a0 a1 a2 a3 wr_i rd_i rd_n wwl rwl rwl_b vdd vss
 
 * address nand4
 xsel_n_n3 sel_n a3 stack2 vss sg13_lv_nmos w=0.6u l=0.13u $ four-high stack, twice the unit 0.3u
@@ -35,10 +35,14 @@ xread_n_ps read_n sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ turns the word line 
 xrwl_n rwl read_n vss vss sg13_lv_nmos w={dec_rwl_wn} l=0.13u $ logical-effort size
 xrwl_p rwl read_n vdd vdd sg13_lv_pmos w={dec_rwl_wp} l=0.2u $ off while idle, long for a third of the leakage
 
-* complement read word line, gated in parallel with rwl so the gate's PMOS half opens first
-xrwl_b_nr rwl_b rd_i bstack vss sg13_lv_nmos w={dec_rwlb_wn} l=0.13u $ logical-effort size; stacked with sel, off while idle
-xrwl_b_ns bstack sel vss vss sg13_lv_nmos w={dec_rwlb_wn} l=0.13u $ logical-effort size; stacked with rd_i, off while idle
-xrwl_b_pr rwl_b rd_i vdd vdd sg13_lv_pmos w={dec_rwlb_wp} l=0.13u $ logical-effort size; on while idle
-xrwl_b_ps rwl_b sel vdd vdd sg13_lv_pmos w={dec_rwlb_wp} l=0.13u $ logical-effort size
+* Complement read word line: a nor2 of sel_n and rd_n drives the rwl_b
+* inverter, so rwl_b still opens the gate's PMOS half a stage ahead of rwl,
+* and rd_i carries no rwl_b gate.
+xread_b_pr read_b rd_n bstack vdd sg13_lv_pmos w={dec_nor_wp} l=0.13u $ logical-effort size; rd_n, the late strobe, next to the output
+xread_b_ps bstack sel_n vdd vdd sg13_lv_pmos w={dec_nor_wp} l=0.13u $ logical-effort size
+xread_b_nr read_b rd_n vss vss sg13_lv_nmos w={dec_nor_wn} l=0.13u $ logical-effort size; on while idle
+xread_b_ns read_b sel_n vss vss sg13_lv_nmos w={dec_nor_wn} l=0.13u $ logical-effort size
+xrwl_b_n rwl_b read_b vss vss sg13_lv_nmos w={dec_rwlb_wn} l=0.13u $ logical-effort size; off while idle
+xrwl_b_p rwl_b read_b vdd vdd sg13_lv_pmos w={dec_rwlb_wp} l=0.13u $ logical-effort size; on while idle
 
 .ends rowdec

@@ -58,7 +58,9 @@ set x_tp [expr {$x_rq_t + $dc(tp)}]
 set x_rbl_p [expr {$x_rq_t + 2 * $dc(tp)}]
 set x_rbl [expr {max($x_rbl_n, $x_rbl_p) + 0.26}]
 set cell_l [expr {-($x_wl + 0.205)}]
-set cell_r [expr {$x_rbl + 0.225}]
+# rbl keeps 0.63 um from the next column's wbl, which is charged in every
+# write and discharged through rbl in every read of a one
+set cell_r [expr {$x_rbl + 0.625}]
 set pc_x 0.25
 set bar_in [expr {$pc_x + 0.08 + 0.22}]
 

@@ -7,14 +7,14 @@ namespace eval floorplan {
 
     # drawn leaves, um; the top-level script checks each against its drawing
     variable row_pitch 3.02
-    variable column_pitch 5.615
+    variable column_pitch 6.015
     variable column_left -1.505
     variable column_foot -5.25
     variable column_foot_metal -4.95
     variable column_rd_n -2.255
-    variable rowdec_width 20.465
+    variable rowdec_width 18.595
     variable write_height 12.41
-    variable widths {addr_buf 8.40 strobe_rd 12.00 strobe_wr 9.60}
+    variable widths {addr_buf 8.40 strobe_rd 8.40 strobe_wr 9.60}
 
     # spacing
     variable gap 1.0
@@ -27,7 +27,7 @@ namespace eval floorplan {
     # Left block, right-aligned at left_width: cell, lowest row, input pin,
     # and each output with its track. strobe_rd spans rows 10 and 11, so it
     # starts on an even row and is placed as drawn.
-    variable left_width 12.00
+    variable left_width 9.60
     variable left {
         addr_buf 15 addr0 {a_n0 0.80 a0 2.15}
         addr_buf 14 addr1 {a_n1 0.80 a1 2.15}
@@ -39,10 +39,15 @@ namespace eval floorplan {
     variable input_track 1.25
 
     # row decoder inputs and their tracks
-    variable rowdec_inputs {a0 0.35 a1 0.80 a2 1.25 a3 1.70 wr_i 2.15 rd_i 2.60}
+    variable rowdec_inputs {a0 0.30 a1 0.71 a2 1.12 a3 1.53 wr_i 1.94 rd_i 2.35 rd_n 2.76}
 
     # wire estimate of the schematic top level, fF/um
     variable wire_cap 0.15
+
+    # Abutted columns: each column's rbl runs 0.63 um from the next column's
+    # wbl on Metal2, which a column extracted alone cannot see. The whole
+    # macro's extraction gives 3.71 fF between them, fF.
+    variable neighbour_coupling 3.71
 }
 
 # y of a track of row r, for cells drawn for an even row and mirrored in odd rows
@@ -132,7 +137,7 @@ proc floorplan::segments {} {
     # row decoder inputs on Metal3 from their bus lines
     for {set r 0} {$r < $words} {incr r} {
         foreach {pin track} $rowdec_inputs {
-            set net [expr {$pin in {wr_i rd_i} ? $pin : [row_input $r [string index $pin 1]]}]
+            set net [expr {$pin in {wr_i rd_i rd_n} ? $pin : [row_input $r [string index $pin 1]]}]
             set y [expr {$y0 + [row_y $r $track]}]
             lappend segments [list $net m3 [bus_x $net] $y $x_rowdec $y]
             dict lappend taps $net $y
@@ -200,6 +205,9 @@ proc floorplan::wire_lines {top decoder ground {bit_outs {}}} {
     set c 0
     foreach bit_out $bit_outs {
         lappend lines "xw_bit$c ${top}wbl$c ${top}wbl_b$c $bit_out $ground bit_wires"
+        if {$c > 0} {
+            lappend lines "xw_next[expr {$c - 1}] ${top}xcol[expr {$c - 1}].rbl ${top}wbl$c column_neighbour"
+        }
         incr c
     }
     return $lines

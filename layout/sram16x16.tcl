@@ -50,11 +50,12 @@ start_layout sram16x16 {sram16x16.lef}
 # leaves, drawn by their own scripts
 foreach {cell pin x y} [list \
     rowdec wwl $floorplan::rowdec_width 0.44 \
-    rowdec a0 0 0.35 \
+    rowdec a0 0 0.30 \
+    rowdec rd_n 0 2.76 \
     write_drv bit_in 0.65 0 \
     write_drv wbl -1.30 $floorplan::write_height \
     addr_buf a 8.40 2.15 \
-    strobe_rd rd_i 12.00 2.15 \
+    strobe_rd rd_i 8.40 2.15 \
     strobe_wr wr_i 9.60 2.15 \
     column rd_n $floorplan::column_left $floorplan::column_rd_n] {
     expect_pin $cell $pin $x $y
@@ -125,7 +126,7 @@ foreach {cell r pin outputs} $floorplan::left {
 # address bit, as its decoder netlist does.
 for {set r 0} {$r < $words} {incr r} {
     foreach {pin track} $floorplan::rowdec_inputs {
-        set net [expr {$pin in {wr_i rd_i} ? $pin : [row_input $r [string index $pin 1]]}]
+        set net [expr {$pin in {wr_i rd_i rd_n} ? $pin : [row_input $r [string index $pin 1]]}]
         via2 [bus_x $net] [expr {$y0 + [row_y $r $track]}] h
     }
 }

@@ -13,10 +13,11 @@
 
 * Stand-in driver sizes for the blocks measured at their pins. A full-swing
 * pin charge does not depend on them, and taking them from ip/sizes.spi would
-* feed the generator's output back into its input. The rwl_b gate stands in
-* at unit drive, the size that the nand2_unit form below has.
+* feed the generator's output back into its input. The rwl_b nor2 stands in
+* at unit drive, the size that the nor2 form below has.
 .param dec_sel_wn=0.3u dec_sel_wp=0.45u dec_wwl_wn=0.3u dec_wwl_wp=0.45u
-.param dec_rwl_wn=0.3u dec_rwl_wp=0.45u dec_rwlb_wn=0.6u dec_rwlb_wp=0.45u
+.param dec_rwl_wn=0.3u dec_rwl_wp=0.45u dec_rwlb_wn=0.3u dec_rwlb_wp=0.45u
+.param dec_nor_wn=0.3u dec_nor_wp=0.9u
 .param col_out_wn=0.3u col_out_wp=0.45u
 
 * slope loads
@@ -49,13 +50,13 @@ xpc y c vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xpd y d vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 .ends nand4
 
-* rwl_b gate at unit drive, rd_i on pin a and sel on pin b
-.subckt nand2_unit y a b vdd vss
-xna y a mid vss sg13_lv_nmos w=0.6u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-.ends nand2_unit
+* rwl_b nor2 at unit drive, rd_n on pin a next to the output and sel_n on pin b
+.subckt nor2 y a b vdd vss
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpa y a mid vdd sg13_lv_pmos w=0.9u l=0.13u
+xpb mid b vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+.ends nor2
 
 * last delay stage of the write driver
 .subckt delay y a vdd vss
@@ -118,13 +119,13 @@ va_nand4 a_nand4 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
 xnand4 y_nand4 a_nand4 vdd vdd vdd vdd 0 nand4
 xnand4_l y_nand4_l y_nand4 vdd 0 inv wn=1.2u wp=1.8u
 
-va_nand2u a_nand2u 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xnand2u y_nand2u a_nand2u vdd vdd 0 nand2_unit
-xnand2u_l y_nand2u_l y_nand2u vdd 0 inv wn=1.2u wp=1.8u
+va_nor2 a_nor2 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xnor2 y_nor2 a_nor2 0 vdd 0 nor2
+xnor2_l y_nor2_l y_nor2 vdd 0 inv wn=1.2u wp=1.8u
 
-va_nand2ub b_nand2ub 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xnand2ub y_nand2ub vdd b_nand2ub vdd 0 nand2_unit
-xnand2ub_l y_nand2ub_l y_nand2ub vdd 0 inv wn=1.2u wp=1.8u
+va_nor2b b_nor2b 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xnor2b y_nor2b 0 b_nor2b vdd 0 nor2
+xnor2b_l y_nor2b_l y_nor2b vdd 0 inv wn=1.2u wp=1.8u
 
 va_delay a_delay 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
 xdelay y_delay a_delay vdd 0 delay
@@ -162,15 +163,17 @@ xcell_rbl 0 vdd 0 0 vdd rbl vdd 0 bitcell
 .ic v(xcell_rwlb.q)=1.2 v(xcell_rwlb.q_b)=0
 .ic v(xcell_wbl.q)=0 v(xcell_wbl.q_b)=1.2 v(xcell_rbl.q)=0 v(xcell_rbl.q_b)=1.2
 
-* row decoder pins, row selected and the other strobe low
+* row decoder pins, row selected and the strobes idle (rd_n high)
 va_dec_a3 dec_a3 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xdec_a3 vdd vdd vdd dec_a3 0 0 dec_a3_wwl dec_a3_rwl dec_a3_rwlb vdd 0 rowdec
+xdec_a3 vdd vdd vdd dec_a3 0 0 vdd dec_a3_wwl dec_a3_rwl dec_a3_rwlb vdd 0 rowdec
 va_dec_a0 dec_a0 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xdec_a0 dec_a0 vdd vdd vdd 0 0 dec_a0_wwl dec_a0_rwl dec_a0_rwlb vdd 0 rowdec
+xdec_a0 dec_a0 vdd vdd vdd 0 0 vdd dec_a0_wwl dec_a0_rwl dec_a0_rwlb vdd 0 rowdec
 va_dec_wr dec_wr 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xdec_wr vdd vdd vdd vdd dec_wr 0 dec_wr_wwl dec_wr_rwl dec_wr_rwlb vdd 0 rowdec
+xdec_wr vdd vdd vdd vdd dec_wr 0 vdd dec_wr_wwl dec_wr_rwl dec_wr_rwlb vdd 0 rowdec
 va_dec_rd dec_rd 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
-xdec_rd vdd vdd vdd vdd 0 dec_rd dec_rd_wwl dec_rd_rwl dec_rd_rwlb vdd 0 rowdec
+xdec_rd vdd vdd vdd vdd 0 dec_rd vdd dec_rd_wwl dec_rd_rwl dec_rd_rwlb vdd 0 rowdec
+va_dec_rdn dec_rdn 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xdec_rdn vdd vdd vdd vdd 0 0 dec_rdn dec_rdn_wwl dec_rdn_rwl dec_rdn_rwlb vdd 0 rowdec
 
 * read buffer rd_n pin, rbl held low
 va_rdn rdn 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
@@ -194,10 +197,10 @@ xs_long_lo s_long_lo slope vdd 0 inv lp=0.2u
 cs_long_lo s_long_lo 0 {c_low}
 xs_long_hi s_long_hi slope vdd 0 inv lp=0.2u
 cs_long_hi s_long_hi 0 {c_high}
-xs_nand2u_lo s_nand2u_lo vdd slope vdd 0 nand2_unit
-cs_nand2u_lo s_nand2u_lo 0 {c_low}
-xs_nand2u_hi s_nand2u_hi vdd slope vdd 0 nand2_unit
-cs_nand2u_hi s_nand2u_hi 0 {c_high}
+xs_nor2_lo s_nor2_lo 0 slope vdd 0 nor2
+cs_nor2_lo s_nor2_lo 0 {c_low}
+xs_nor2_hi s_nor2_hi 0 slope vdd 0 nor2
+cs_nor2_hi s_nor2_hi 0 {c_high}
 xs_delay_lo s_delay_lo slope vdd 0 delay
 cs_delay_lo s_delay_lo 0 {c_low}
 xs_delay_hi s_delay_hi slope vdd 0 delay
@@ -240,12 +243,12 @@ cs_trip_hi s_trip_hi 0 {c_high}
 .meas tran q_nand4_r integ i(va_nand4) from=0.5n to=4.5n
 .meas tran q_nand4_f integ i(va_nand4) from=4.5n to=8.5n
 .meas tran c_nand4 param='(q_nand4_f - q_nand4_r) / (2 * vdd) * 1e15'
-.meas tran q_nand2u_r integ i(va_nand2u) from=0.5n to=4.5n
-.meas tran q_nand2u_f integ i(va_nand2u) from=4.5n to=8.5n
-.meas tran c_nand2u param='(q_nand2u_f - q_nand2u_r) / (2 * vdd) * 1e15'
-.meas tran q_nand2ub_r integ i(va_nand2ub) from=0.5n to=4.5n
-.meas tran q_nand2ub_f integ i(va_nand2ub) from=4.5n to=8.5n
-.meas tran c_nand2u_b param='(q_nand2ub_f - q_nand2ub_r) / (2 * vdd) * 1e15'
+.meas tran q_nor2_r integ i(va_nor2) from=0.5n to=4.5n
+.meas tran q_nor2_f integ i(va_nor2) from=4.5n to=8.5n
+.meas tran c_nor2 param='(q_nor2_f - q_nor2_r) / (2 * vdd) * 1e15'
+.meas tran q_nor2b_r integ i(va_nor2b) from=0.5n to=4.5n
+.meas tran q_nor2b_f integ i(va_nor2b) from=4.5n to=8.5n
+.meas tran c_nor2_b param='(q_nor2b_f - q_nor2b_r) / (2 * vdd) * 1e15'
 .meas tran q_delay_r integ i(va_delay) from=0.5n to=4.5n
 .meas tran q_delay_f integ i(va_delay) from=4.5n to=8.5n
 .meas tran c_delay param='(q_delay_f - q_delay_r) / (2 * vdd) * 1e15'
@@ -285,6 +288,9 @@ cs_trip_hi s_trip_hi 0 {c_high}
 .meas tran q_dec_rd_r integ i(va_dec_rd) from=0.5n to=4.5n
 .meas tran q_dec_rd_f integ i(va_dec_rd) from=4.5n to=8.5n
 .meas tran c_dec_rd_i param='(q_dec_rd_f - q_dec_rd_r) / (2 * vdd) * 1e15'
+.meas tran q_dec_rdn_r integ i(va_dec_rdn) from=0.5n to=4.5n
+.meas tran q_dec_rdn_f integ i(va_dec_rdn) from=4.5n to=8.5n
+.meas tran c_dec_rd_n param='(q_dec_rdn_f - q_dec_rdn_r) / (2 * vdd) * 1e15'
 .meas tran q_rdn_r integ i(va_rdn) from=0.5n to=4.5n
 .meas tran q_rdn_f integ i(va_rdn) from=4.5n to=8.5n
 .meas tran c_rd_n param='(q_rdn_f - q_rdn_r) / (2 * vdd) * 1e15'
@@ -310,11 +316,11 @@ cs_trip_hi s_trip_hi 0 {c_high}
 .meas tran t_long_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_long_hi) val='vdd/2' fall=1
 .meas tran t_long_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_long_hi) val='vdd/2' rise=1
 .meas tran s_long param='(t_long_hi_f + t_long_hi_r - t_long_lo_f - t_long_lo_r) / (2 * (c_high - c_low)) * 1e-3'
-.meas tran t_nand2u_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand2u_lo) val='vdd/2' fall=1
-.meas tran t_nand2u_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_nand2u_lo) val='vdd/2' rise=1
-.meas tran t_nand2u_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_nand2u_hi) val='vdd/2' fall=1
-.meas tran t_nand2u_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_nand2u_hi) val='vdd/2' rise=1
-.meas tran s_nand2u param='(t_nand2u_hi_f + t_nand2u_hi_r - t_nand2u_lo_f - t_nand2u_lo_r) / (2 * (c_high - c_low)) * 1e-3'
+.meas tran t_nor2_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_nor2_lo) val='vdd/2' fall=1
+.meas tran t_nor2_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_nor2_lo) val='vdd/2' rise=1
+.meas tran t_nor2_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_nor2_hi) val='vdd/2' fall=1
+.meas tran t_nor2_hi_r trig v(slope) val='vdd/2' fall=1 targ v(s_nor2_hi) val='vdd/2' rise=1
+.meas tran s_nor2 param='(t_nor2_hi_f + t_nor2_hi_r - t_nor2_lo_f - t_nor2_lo_r) / (2 * (c_high - c_low)) * 1e-3'
 .meas tran t_delay_lo_f trig v(slope) val='vdd/2' rise=1 targ v(s_delay_lo) val='vdd/2' fall=1
 .meas tran t_delay_lo_r trig v(slope) val='vdd/2' fall=1 targ v(s_delay_lo) val='vdd/2' rise=1
 .meas tran t_delay_hi_f trig v(slope) val='vdd/2' rise=1 targ v(s_delay_hi) val='vdd/2' fall=1

@@ -12,9 +12,9 @@ namespace eval gen_sizes {
     # Measurements the sizing needs, in fF or, for s_*, ps/fF
     variable required {
         c_inv c_inv1 c_inv1_mid c_long c_skew4 c_nand2 c_nand2_b c_nand4
-        c_nand2u c_nand2u_b c_delay c_comp c_trip c_keep c_wwl c_rwl c_rwl_b
-        c_wbl c_rbl c_dec_a3 c_dec_a0 c_dec_wr_i c_dec_rd_i c_rd_n s_inv
-        s_long s_nand2 s_nand4 s_nand2u s_delay s_comp s_trip
+        c_nor2 c_nor2_b c_delay c_comp c_trip c_keep c_wwl c_rwl c_rwl_b
+        c_wbl c_rbl c_dec_a3 c_dec_a0 c_dec_wr_i c_dec_rd_i c_dec_rd_n c_rd_n
+        s_inv s_long s_nand2 s_nand4 s_nor2 s_delay s_comp s_trip
     }
 
     # Fixed devices that the deck copies, as {deck name, block file, device}.
@@ -185,10 +185,9 @@ proc gen_sizes::gate_table {caps} {
     dict with caps {}
 
     # Compare each gate copy with the decoder's own pin, so a resized
-    # row decoder cannot leave the deck's copies behind unnoticed. The rd_i
-    # pin also carries the rwl_b gate, which stands in at unit drive.
-    set rd_i_copy [expr {$c_nand2 + $c_nand2u}]
-    foreach {copy pin} {c_nand2 c_dec_wr_i rd_i_copy c_dec_rd_i c_nand4 c_dec_a3} {
+    # row decoder cannot leave the deck's copies behind unnoticed. The rd_n
+    # pin's nor2 stands in at unit drive.
+    foreach {copy pin} {c_nand2 c_dec_wr_i c_nand2 c_dec_rd_i c_nand4 c_dec_a3 c_nor2 c_dec_rd_n} {
         set ratio [expr {[set $pin] / [set $copy]}]
         if {abs($ratio - 1.0) > $copy_tolerance} {
             error "$copy ([format %.3f [set $copy]] fF) differs from the row decoder's\
@@ -199,15 +198,15 @@ proc gen_sizes::gate_table {caps} {
     # g = (s C) / (s_inv C_inv), by delay slope against load
     # Macro pins are taken as driven by the kit's sg13g2_buf_2, as in every
     # testbench. Its output stage is two sg13g2_inv_1, so pin paths start there.
-    # The rwl_b gate is sized on the row select path, so its effort and
-    # capacitance are those of its sel pin.
+    # The rwl_b nor2 is sized on the path from the nand4, so its effort and
+    # capacitance are those of its sel_n pin.
     set reference [expr {$s_inv * $c_inv}]
     return [dict create \
         inv    [dict create g 1.0 c $c_inv] \
         long   [dict create g [expr {$s_long * $c_long / $reference}] c $c_long] \
         nand2  [dict create g [expr {$s_nand2 * $c_nand2 / $reference}] c $c_nand2] \
         nand4  [dict create g [expr {$s_nand4 * $c_nand4 / $reference}] c $c_nand4] \
-        nand2_unit [dict create g [expr {$s_nand2u * $c_nand2u_b / $reference}] c $c_nand2u_b] \
+        nor2   [dict create g [expr {$s_nor2 * $c_nor2_b / $reference}] c $c_nor2_b] \
         delay  [dict create g [expr {$s_delay * $c_delay / $reference}] c $c_delay] \
         comp   [dict create g [expr {$s_comp * $c_comp / $reference}] c $c_comp] \
         trip   [dict create g [expr {$s_trip * $c_trip / $reference}] c $c_trip] \
@@ -216,9 +215,9 @@ proc gen_sizes::gate_table {caps} {
     ]
 }
 
-# Wire and gate loads of every line, fF. rwl_b_drive is the rwl_b gate's
-# drive in units of the nand2_unit form, which sets its share of rd_i.
-proc gen_sizes::load_table {caps rwl_b_drive} {
+# Wire and gate loads of every line, fF. nor_drive is the rwl_b nor2's
+# drive in units of the nor2 form, which sets its share of rd_n.
+proc gen_sizes::load_table {caps nor_drive} {
     variable wire_cap
     variable rows
     variable columns
@@ -236,13 +235,13 @@ proc gen_sizes::load_table {caps rwl_b_drive} {
     # address lines take the heavier nand4 pin
     set address_pin [expr {max($c_dec_a3, $c_dec_a0)}]
 
-    # the decoder's rd_i pin with the stand-in rwl_b gate swapped for the sized one
-    set rd_i_pin [expr {$c_dec_rd_i - $c_nand2u + $rwl_b_drive * $c_nand2u}]
+    # the decoder's rd_n pin with the stand-in nor2 swapped for the sized one
+    set rd_n_pin [expr {$c_dec_rd_n - $c_nor2 + $nor_drive * $c_nor2}]
 
     return [dict create \
         a      [expr {$rows / 2 * $address_pin + $column_wire}] \
-        rd_n   [expr {$columns * $c_rd_n + $row_wire(rd_n)}] \
-        rd_i   [expr {$rows * $rd_i_pin + $column_wire}] \
+        rd_n   [expr {$columns * $c_rd_n + $row_wire(rd_n) + $rows * $rd_n_pin + $column_wire}] \
+        rd_i   [expr {$rows * $c_dec_rd_i + $column_wire}] \
         wr_i   [expr {$rows * $c_dec_wr_i + $column_wire}] \
         sel    [expr {2 * $c_nand2_b}] \
         wwl    [expr {$columns * $c_wwl + $row_wire(wwl)}] \
@@ -259,15 +258,17 @@ proc gen_sizes::load_table {caps rwl_b_drive} {
 # fixed, each stage is {form off}, and driver names the stages that set a
 # width pair, with "-" for fixed ones. Form long follows the netlists, which
 # draw the PMOS of dec_wwl, dec_rwl, rd_i, wr_i and both bit-line drivers
-# 0.2 um long for leakage. The row select path runs on to rwl_b through the
-# rwl_b gate, whose sel pin it sizes.
-proc gen_sizes::path_table {loads} {
+# 0.2 um long for leakage. The nand4's sel_n output drives two paths, the
+# sel inverter and the rwl_b nor2, each the other's off-path load (sel_in
+# and nor_in).
+proc gen_sizes::path_table {loads {sel_in 0} {nor_in 0}} {
     dict with loads {}
     return [list \
         [list address kit [list {kit 0} [list inv $a] {inv 0}] $a {- abuf_an abuf_a}] \
         [list read_strobe kit [list {kit 0} [list inv $rd_n] {long 0}] $rd_i {- rd_n rd_i}] \
         [list write_strobe kit [list {kit 0} {inv 0} {skew 0}] $wr_i {- wr_n wr_i}] \
-        [list row_select nand4 [list {nand4 0} [list long $sel] {nand2_unit 0}] $rwl_b {- dec_sel dec_rwlb}] \
+        [list row_select nand4 [list [list nand4 $nor_in] {long 0}] $sel {- dec_sel}] \
+        [list read_word_b nand4 [list [list nand4 $sel_in] {nor2 0} {inv 0}] $rwl_b {- dec_nor dec_rwlb}] \
         [list write_word nand2 [list {nand2 0} {long 0}] $wwl {- dec_wwl}] \
         [list read_word nand2 [list {nand2 0} {long 0}] $rwl {- dec_rwl}] \
         [list bit_line delay [list [list delay $comp_n] {long 0} {long 0}] $wbl {- wdrv_data wdrv_wbl}] \
@@ -299,9 +300,9 @@ proc gen_sizes::widths {form cap gates} {
             set wn [expr {$drive * $unit_wn}]
             set wp [expr {$drive * $unit_wp}]
         }
-        nand2_unit {
-            set wn [expr {$drive * 2.0 * $unit_wn}]
-            set wp [expr {$drive * $unit_wp}]
+        nor2 {
+            set wn [expr {$drive * $unit_wn}]
+            set wp [expr {$drive * 2.0 * $unit_wp}]
         }
         skew {
             set wn [expr {$drive * $unit_wn}]
@@ -329,18 +330,26 @@ proc gen_sizes::size_one {path gates} {
 proc gen_sizes::size_all {caps} {
     set gates [gate_table $caps]
 
-    # The rwl_b gate's size sets the rd_i load, so size the row select path
-    # first, on a placeholder rd_i load that it does not involve.
-    foreach path [path_table [load_table $caps 1.0]] {
-        if {[lindex $path 0] eq "row_select"} {
-            set rwl_b_cap [lindex [dict get [size_one $path $gates] caps] end]
+    # The sel inverter and the rwl_b nor2 load each other's nand4, and the
+    # nor2's size sets the rd_n load, so size both paths in turn, starting
+    # from unit gates, until they settle.
+    set sel_in [dict get $gates long c]
+    set nor_in [dict get $gates nor2 c]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        foreach path [path_table [load_table $caps 1.0] $sel_in $nor_in] {
+            switch [lindex $path 0] {
+                row_select { set sel_next [lindex [dict get [size_one $path $gates] caps] 1] }
+                read_word_b { set nor_next [lindex [dict get [size_one $path $gates] caps] 1] }
+            }
         }
+        set sel_in $sel_next
+        set nor_in $nor_next
     }
-    set loads [load_table $caps [expr {$rwl_b_cap / [dict get $gates nand2_unit c]}]]
+    set loads [load_table $caps [expr {$nor_in / [dict get $gates nor2 c]}]]
 
     set lines {}
     set report {}
-    foreach path [path_table $loads] {
+    foreach path [path_table $loads $sel_in $nor_in] {
         lassign $path name input stages load drivers
         set result [size_one $path $gates]
         lappend lines [format "* %s: load %.2f fF, F %.2f, f %.2f" \

@@ -50,7 +50,7 @@ proc subcircuits {paths} {
 set blocks [subcircuits [glob [file join $root ip *.spi]]]
 
 # Return the problems of one element line
-proc check_element {line blocks} {
+proc check_element {line blocks {block ""}} {
     set words [split [regsub -all {\s+} $line " "] " "]
     set kind [string tolower [string index [lindex $words 0] 0]]
     switch $kind {
@@ -70,9 +70,10 @@ proc check_element {line blocks} {
             return {}
         }
         c {
-            # wire estimates only, to vss and below 20 fF
+            # wire estimates only, to vss and below 20 fF, but for the
+            # coupling of abutted columns
             lassign $words name node other value
-            if {$other ne "vss"} { return "capacitor not to vss: $line" }
+            if {$other ne "vss" && $block ne "column_neighbour"} { return "capacitor not to vss: $line" }
             if {![regexp {^([0-9.]+)f$} $value -> femto] || $femto >= 20} {
                 return "capacitor not a wire estimate: $line"
             }
@@ -86,7 +87,7 @@ test only-transistors {every block holds kit transistors, own blocks and wire es
     set problems {}
     dict for {name lines} $blocks {
         foreach line $lines {
-            set problem [check_element $line $blocks]
+            set problem [check_element $line $blocks $name]
             if {$problem ne ""} { lappend problems "$name: $problem" }
         }
     }
@@ -95,7 +96,7 @@ test only-transistors {every block holds kit transistors, own blocks and wire es
 
 test every-block {the top level or its wire estimates reach every block} -body {
     set reached {}
-    set queue {sram16x16 decoder_wires row_wires bit_wires}
+    set queue {sram16x16 decoder_wires row_wires bit_wires column_neighbour}
     while {[llength $queue]} {
         set queue [lassign $queue name]
         if {$name in $reached} { continue }
@@ -132,6 +133,10 @@ test planted-element {a behavioural source in a block is found} -body {
 test planted-multiplier {m= on an own subcircuit is found} -body {
     check_element "xc0 a b c d e f vdd vss bitcell m=2" $blocks
 } -match glob -result {m= on an own subcircuit*}
+
+test planted-coupling {a capacitor between two nets outside the column coupling is found} -body {
+    check_element "cx rbl wbl 1f" $blocks bit_wires
+} -match glob -result {capacitor not to vss*}
 
 test planted-capacitor {a large capacitor is not taken for a wire} -body {
     check_element "cbig rbl vss 1p" $blocks

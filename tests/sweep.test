@@ -41,4 +41,16 @@ test parse-twice {two delay lines fail} -body {
     sweep::parse_delay "delay_ps = 5.0\ndelay_ps = 6.0\n" log
 } -returnCodes error -result {log: expected one delay_ps, found 2}
 
+test spread-flat {delays within 1 % at both ends of the sweep fail} -body {
+    sweep::check_spread {131.8 131.9 131.8 131.8 131.8 131.8 132.9}
+} -returnCodes error -result {the smallest and largest sizes give 131.8 and 132.9 ps, within 1 %: the sweep does not reach the driver}
+
+test spread-moving {a sweep whose ends differ by more than 1 % passes, either way round} -body {
+    list [sweep::check_spread {150.0 131.8 148.0}] [sweep::check_spread {148.0 131.8 150.0}]
+} -result {{} {}}
+
+test spread-short {a sweep of one size fails} -body {
+    sweep::check_spread {131.8}
+} -returnCodes error -result {a sweep needs two sizes or more}
+
 cleanupTests

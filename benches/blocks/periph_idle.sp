@@ -35,8 +35,8 @@ xab_lo lo a_lo a_n_lo vdd_addr_lo vss addr_buf
 xab_hi hi a_hi a_n_hi vdd_addr_hi vss addr_buf
 
 * one deselected and one selected row, rd and wr low
-xrow_off lo hi hi hi lo lo wwl_off rwl_off rwl_b_off vdd_row_off vss rowdec
-xrow_on hi hi hi hi lo lo wwl_on rwl_on rwl_b_on vdd_row_on vss rowdec
+xrow_off lo hi hi hi lo lo hi wwl_off rwl_off rwl_b_off vdd_row_off vss rowdec
+xrow_on hi hi hi hi lo lo hi wwl_on rwl_on rwl_b_on vdd_row_on vss rowdec
 
 * strobe buffers with their strobes low
 xsrd lo rd_i rd_n vdd_strobe_rd vss strobe_rd

@@ -62,7 +62,7 @@ xrd_n_keeper vss rd_n vss vss sg13_lv_nmos w=2.25u l=1.0u $ 15 x 0.15 um, as in 
 crd_n rd_n vss 19.05f $ 15 x 1.27 fF
 
 * address buffers, row decoders and their wires
-xdec addr0 addr1 addr2 addr3 wr_i rd_i
+xdec addr0 addr1 addr2 addr3 wr_i rd_i rd_n
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwl_b0 rwl_b1 rwl_b2 rwl_b3 rwl_b4 rwl_b5 rwl_b6 rwl_b7 rwl_b8 rwl_b9 rwl_b10 rwl_b11 rwl_b12 rwl_b13 rwl_b14 rwl_b15

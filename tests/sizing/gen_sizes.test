@@ -35,7 +35,7 @@ proc with_line {name line} {
 test parse-good {the measured log gives every entry} -body {
     set caps [gen_sizes::read_caps [file join $cases caps_tt.log]]
     list [dict size $caps] [dict get $caps c_inv] [dict get $caps s_nand4]
-} -result {32 1.50511 8.39102}
+} -result {33 1.50511 8.39102}
 
 test missing-file {a missing measurement file fails} -body {
     gen_sizes::read_caps [file join $cases no_such.log]
@@ -103,29 +103,30 @@ test write-word-by-hand {dec_wwl from the measured log} -body {
     regexp -inline -line {^\.param dec_wwl_.*$} $text
 } -result {{.param dec_wwl_wn=2.225u dec_wwl_wp=3.335u}}
 
-# row_select by hand: the nand4 (2.17962 fF) drives dec_sel, whose sel line
-# carries 2 * 3.02749 = 6.05498 fF of nand2 pins beside the sel pin of the
-# rwl_b gate, which drives 16 * 1.33151 + 16 * 1.05 of drawn wire = 38.1042 fF.
+# The nand4 (2.17962 fF) drives two branches: dec_sel, whose sel line carries
+# 2 * 3.02749 = 6.05498 fF of nand2 pins, and the rwl_b nor2 (sel_n pin), whose
+# inverter drives 16 * 1.33151 + 16 * 1.05 of drawn wire = 38.1042 fF.
 # g_nand4 = 8.39102 * 2.17962 / 9.27595 = 1.97168, g_long = 1.55829 and the
-# rwl_b gate's sel pin g = 5.99506 * 2.10880 / 9.27595 = 1.36292.
-# Equal efforts give 2.17962 f^3 = 1.97168 * 1.55829 * (1.36292 * 38.1042
-# + 6.05498 f), so f^3 = 8.53529 f + 73.2063 and f = 4.85834 (F = 114.674).
-# rwl_b gate: C_in = 1.36292 * 38.1042 / 4.85834 = 10.6894 fF, 5.06897 units
-# of 2.10880 fF; wn = 2 * 0.3 * 5.06897 = 3.04138 -> 3.040u,
-# wp = 0.45 * 5.06897 = 2.28104 -> 2.280u.
-# dec_sel: C_in = 1.55829 * (10.6894 + 6.05498) / 4.85834 = 5.37071 fF,
-# 2.98459 units of 1.79948 fF; wn = 0.89538 -> 0.895u, wp = 1.34306 -> 1.345u.
-test row-select-by-hand {dec_sel and dec_rwlb from the measured log} -body {
+# nor2's sel_n pin g = 6.35730 * 2.23619 / 9.27595 = 1.53258. Each branch is
+# the other's off-path load, so by hand, repeating to a fixed point:
+# row_select 2.17962 f^2 = 1.97168 (1.55829 * 6.05498 + C_nor f) and
+# read_word_b 2.17962 f^3 = 1.97168 (1.53258 * 38.1042 + C_sel f^2) settle at
+# f = 4.5047 and 4.5043 with C_sel = 2.0946 fF and C_nor = 2.8784 fF.
+# dec_sel: 1.16399 units of 1.79948 fF, wn 0.3492 -> 0.350u, wp 0.5238 -> 0.525u;
+# nor2: 1.28718 units of 2.23619 fF, wn 0.3862 -> 0.385u, wp 1.1585 -> 1.160u;
+# rwl_b inverter: C_in = 38.1042 / 4.5043 = 8.4596 fF, 5.62057 units of
+# 1.50511 fF, wn 1.6862 -> 1.685u, wp 2.5293 -> 2.530u.
+test row-paths-by-hand {dec_sel, dec_nor and dec_rwlb from the measured log} -body {
     set caps [gen_sizes::parse_caps $good good]
     lassign [gen_sizes::render $caps test] text
-    regexp -all -inline -line {^\.param dec_(?:sel|rwlb)_.*$} $text
-} -result {{.param dec_sel_wn=0.895u dec_sel_wp=1.345u} {.param dec_rwlb_wn=3.040u dec_rwlb_wp=2.280u}}
+    regexp -all -inline -line {^\.param dec_(?:sel|nor|rwlb)_.*$} $text
+} -result {{.param dec_sel_wn=0.350u dec_sel_wp=0.525u} {.param dec_nor_wn=0.385u dec_nor_wp=1.160u} {.param dec_rwlb_wn=1.685u dec_rwlb_wp=2.530u}}
 
 test every-name {every size name appears once, in order} -body {
     set caps [gen_sizes::parse_caps $good good]
     lassign [gen_sizes::render $caps test] text
     lmap {- name} [regexp -all -inline -line {^\.param ([a-z_]+)_wn=} $text] {set name}
-} -result {abuf_an abuf_a rd_n rd_i wr_n wr_i dec_sel dec_rwlb dec_wwl dec_rwl wdrv_data wdrv_wbl wdrv_comp wdrv_wblb col_out}
+} -result {abuf_an abuf_a rd_n rd_i wr_n wr_i dec_sel dec_nor dec_rwlb dec_wwl dec_rwl wdrv_data wdrv_wbl wdrv_comp wdrv_wblb col_out}
 
 test skewed-write-strobe {wr_i pull-up is a quarter of the matching PMOS} -body {
     set caps [gen_sizes::parse_caps $good good]
@@ -135,7 +136,7 @@ test skewed-write-strobe {wr_i pull-up is a quarter of the matching PMOS} -body 
 } -result 1
 
 # The address line takes the heavier of its two nand4 pins, in either order:
-# 8 x 2.17680 fF plus 0.15 x 16 x 3.02 um of wire.
+# 8 x 2.17867 fF plus 0.15 x 16 x 3.02 um of wire.
 test address-pin-order {the heavier nand4 pin sets the address load} -body {
     set caps [gen_sizes::parse_caps $good good]
     set high [dict get $caps c_dec_a3]
@@ -143,16 +144,17 @@ test address-pin-order {the heavier nand4 pin sets the address load} -body {
     set first [dict get [gen_sizes::load_table [dict replace $caps c_dec_a3 $high c_dec_a0 $low] 1.0] a]
     set second [dict get [gen_sizes::load_table [dict replace $caps c_dec_a3 $low c_dec_a0 $high] 1.0] a]
     list [expr {$first == $second}] [format %.4f $first]
-} -result {1 24.6624}
+} -result {1 24.6774}
 
-# Each row's rd_i pin holds the read nand2 and the rwl_b gate, measured at
-# unit drive; every further unit adds one c_nand2u. At drive 1:
-# 16 x 5.28108 + 0.15 x 16 x 3.02 = 91.7453 fF; at drive 3:
-# 16 x (5.28108 + 2 x 2.17816) + 7.248 = 161.4464 fF.
-test rd-i-share {the rwl_b gate's drive sets its share of rd_i} -body {
+# Each row's rd_n pin holds the rwl_b nor2, measured at unit drive; every
+# further unit adds one c_nor2 of 2.34924 fF. With 16 read buffers' rd_n pins
+# (1.87632 fF), 16 x 1.27 fF of drawn wire and 0.15 x 16 x 3.02 um of bus, at
+# drive 1: 30.0211 + 20.32 + 16 x 2.34338 + 7.248 = 95.0832 fF; at drive 3:
+# 16 x (2.34338 + 2 x 2.34924) + 57.5891 = 170.2589 fF.
+test rd-n-share {the nor2's drive sets its share of rd_n} -body {
     set caps [gen_sizes::parse_caps $good good]
-    lmap drive {1.0 3.0} {format %.4f [dict get [gen_sizes::load_table $caps $drive] rd_i]}
-} -result {91.7453 161.4464}
+    lmap drive {1.0 3.0} {format %.4f [dict get [gen_sizes::load_table $caps $drive] rd_n]}
+} -result {95.0832 170.2589}
 
 test stale-gate-copy {a row decoder pin far from the deck's copy fails} -body {
     set caps [gen_sizes::parse_caps $good good]
@@ -160,11 +162,11 @@ test stale-gate-copy {a row decoder pin far from the deck's copy fails} -body {
     gen_sizes::render $caps test
 } -returnCodes error -match glob -result {c_nand2 * differs from the row decoder's c_dec_wr_i*}
 
-test stale-rd-i-copy {the rd_i pin is held to the nand2 and rwl_b gate copies} -body {
+test stale-rd-n-copy {the rd_n pin is held to the nor2 copy} -body {
     set caps [gen_sizes::parse_caps $good good]
-    dict set caps c_nand2u [expr {[dict get $caps c_nand2u] * 1.2}]
+    dict set caps c_nor2 [expr {[dict get $caps c_nor2] * 1.2}]
     gen_sizes::render $caps test
-} -returnCodes error -match glob -result {rd_i_copy * differs from the row decoder's c_dec_rd_i*}
+} -returnCodes error -match glob -result {c_nor2 * differs from the row decoder's c_dec_rd_n*}
 
 test grid-rounding {widths go to the 5 nm grid, at least 0.15 um} -body {
     lmap width {0.05 0.1516 1.38389 1.1176 2.0} {gen_sizes::format_um [gen_sizes::grid_nm $width]}

@@ -91,3 +91,76 @@ figures come from the block benches under benches/blocks/ on the schematic.
   0.95 V, -40 C, the same trap as the read bench's fine run. reltol = 1e-4
   let it through there, and the stop time now lies 3.7 ps past a whole
   number of steps as well.
+- **Check labels lost in the run's deck.** The first progress report of
+  `make sim` printed the deck's title as every check's name, because the
+  sign-off writes its run.sp without the deck's comments. benches/sim.tcl
+  reads the labels from the committed deck and the counts from the run's
+  log.
+- **A planted circuit slip that no bench reached.** Once the row decoder was
+  drawn, every bench simulated its extraction, so the fault that tied a
+  PMOS bulk to vss in ip/rowdec.spi changed nothing that ran. The slip was
+  replaced by a size that the layout script reads (the rwl pull-up drawn
+  0.5 um long), with `make leaves` as its build step, aimed at the row
+  decoder's own row.
+
+## Drawn periphery and the assembled macro
+
+- **Generator widths off by more than 1 %.** The kit's sg13_lv generators
+  draw finger widths on a 10 nm grid, while ip/sizes.spi gives widths on a
+  5 nm grid. Folded devices came out up to 1.1 % wide (comp_n 0.445 um in the
+  write driver, xan_n 3.265 um in the address buffer, xsel_p in the row
+  decoder), past the LVS tolerance. The write driver paints the odd 5 nm as
+  a strip at the gate end, and the row decoder and the buffers choose finger
+  counts whose 10 nm widths sum within 0.5 to 0.8 %.
+- **Via caps across a 0.45 um track pitch.** The row decoder's Via2 caps,
+  drawn across its input tracks, left 0.205 um of Metal3 (M3.b). Every Via2
+  on those tracks now has its caps along the track.
+- **Implant and tie clashes in the write driver.** The PMOS gates' pSD ran
+  into the vdd tie (pSD.b, pSD.d1, pSD.e, pSD.j, Cnt.g1), a 5 nm pSD sliver
+  was left against the tie (pSD.a), and the stack midpoints were under the
+  least Metal1 area (M1.d). Gates now keep 0.3 um of pSD plus a margin from
+  the ties, the select gap is 0.08 um, and the midpoint pads reach toward
+  the rails.
+- **Tie contacts of unequal buffers.** Stacked left-block cells of unequal
+  width put their tie contacts on top of each other (Cnt.b, CntB.a1). Their
+  widths are whole multiples of 0.6 um with contacts on that grid.
+- **Read strobe buffer in one row.** With the first sizes, strobe_rd needed
+  about 20 um in one 3.02 um row, so it was drawn over two rows.
+- **Abutted columns failed DRC.** The column passed DRC alone, but two
+  columns side by side left 0.12 um of Metal1 and Metal2 between one
+  column's rbl vias and the next column's wbl vias. The bit-line vias near
+  the cell's side edges now carry their caps along the line.
+- **rbl shorted to the next column's wbl in LVS.** With the spacing fixed,
+  the macro's LVS still joined each column's rbl with the next column's wbl.
+  Their Via1 cuts lay exactly the least via spacing (0.22 um) apart, and
+  Magic, reading the flat GDS that the sign-off extracts, joins cuts at that
+  spacing into one contact. A two-cut test GDS merged at 0.22 um and not at
+  0.23 um. rbl moved 0.02 um inward, so the cuts are at least 0.23 um apart.
+- **Supply via stacks under the least Metal3 area.** The Via2 and Via3 stacks
+  from the columns' supply lines to the Metal4 stripes had 0.058 um² of
+  Metal3 (M3.d, 256 places). The pad is stretched along the line to
+  0.16 um².
+- **Open bit lines at the column's foot.** The floorplan took the column's
+  foot metal to end at -4.96 um, where it ends at -4.95 um, so the bridges
+  from the write drivers missed by 10 nm and every wbl was open. The
+  floorplan now holds -4.95 um, and the top-level script checks every
+  leaf's pin positions against the floorplan before it places anything.
+- **Whole macro slower than the models configuration.** Read access of the
+  whole extraction at ss, 1.08 V, 105 C was 2.384 ns against 2.043 ns for
+  the models configuration, whose leaves are extracted one at a time. Each
+  column's rbl ran 0.23 um from the next column's wbl for 50 um, which added
+  11.28 fF to rbl's 11.82 fF, and no single-column extraction can see it.
+  The column was widened from 5.615 to 6.015 um on its rbl side, so the two
+  lines are 0.63 um apart and couple 3.71 fF. The models configuration now
+  carries that coupling as a wire estimate (ip/wires.spi), and the whole
+  macro read 2.144 ns.
+- **Cycle energy over the limit.** With every leaf drawn, the energy bench
+  on the whole extraction gave 4.348 pJ at tt, 1.2 V against 4 pJ. The
+  rbl-to-wbl coupling above is charged in the write and again in the read,
+  about 0.5 pJ in all, and the extracted write drivers took 1.13 pJ against
+  0.84 pJ on the schematic. Widening the column brought the whole macro to
+  3.992 pJ, inside 5 % of the limit. rd_i then carried 233.55 fF, most of it
+  the rwl_b nand2 gates of all 16 rows. rwl_b is now driven by an inverter
+  from a small nor2 of sel_n and rd_n, which keeps it a stage ahead of rwl
+  and leaves rd_i with 57.20 fF (doc/budget.md gives the split and the read
+  access before and after).
