@@ -279,10 +279,14 @@ via2 $x $track(rd_n) h
 rect m2 [expr {$x - 0.19}] [expr {$y_pa - 0.145}] [expr {$x + 0.19}] [expr {$track(rd_n) + 0.145}]
 m3_line 0 [expr {$x + 0.145}] $track(rd_n)
 
-# bstack: the two halves' middle nodes joined on Metal2
-set y_bs [expr {$pbot7 + $fin(pnor) / 2}]
-via1 [lindex $cp7 1] $y_bs h
-via1 [lindex $cp7 3] $y_bs h
+# bstack: the two halves' middle nodes joined on Metal2, a space below
+# the rd_n pad, each contact's Metal1 padded to the least area (M1.d)
+set y_bs [expr {min($pbot7 + $fin(pnor) / 2, $y_pa - 0.145 - 0.21 - 0.1 - 0.01)}]
+foreach k {1 3} {
+    set x [lindex $cp7 $k]
+    via1 $x $y_bs h
+    rect m1 [expr {$x - 0.08}] [expr {$y_bs - 0.29}] [expr {$x + 0.08}] [expr {$y_bs + 0.29}]
+}
 rect m2 [expr {[lindex $cp7 1] - 0.145}] [expr {$y_bs - 0.1}] [expr {[lindex $cp7 3] + 0.145}] [expr {$y_bs + 0.1}]
 
 # read_b: NMOS drain up and across to the PMOS drain, and up to its

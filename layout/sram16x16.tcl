@@ -131,6 +131,31 @@ for {set r 0} {$r < $words} {incr r} {
     }
 }
 
+# Two via pads on one bus line closer than a space apart (strobe_wr's wr_i
+# output and row 9's wr_i input, 0.21 um) would leave a notch between
+# them on Metal2 (M2.b), so such pairs get one pad across both.
+set pads {}
+foreach {cell r pin outputs} $floorplan::left {
+    foreach {net track} $outputs {
+        dict lappend pads $net [expr {$y0 + [row_y $r $track]}]
+    }
+}
+for {set r 0} {$r < $words} {incr r} {
+    foreach {pin track} $floorplan::rowdec_inputs {
+        set net [expr {$pin in {wr_i rd_i rd_n} ? $pin : [row_input $r [string index $pin 1]]}]
+        dict lappend pads $net [expr {$y0 + [row_y $r $track]}]
+    }
+}
+dict for {net ys} $pads {
+    set ys [lsort -real $ys]
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        if {$b - $a < 0.2 + 0.21} {
+            set x [bus_x $net]
+            rect m2 [expr {$x - 0.145}] [expr {$a - 0.1}] [expr {$x + 0.145}] [expr {$b + 0.1}]
+        }
+    }
+}
+
 # rd_n from its bus line onto the foot
 via2 [bus_x rd_n] [expr {$y0 + $floorplan::column_rd_n}] h
 

@@ -80,9 +80,11 @@ foreach x [list $x_in $x_out] {
 rect m2 [expr {$x_join - 0.1}] 0.7 [expr {$x_join + 0.1}] [expr {$top - $y_g}]
 rect m2 [expr {$x_tie - 0.1}] 0 [expr {$x_tie + 0.1}] $top
 
-# bring rd down from its Metal3 pin to the lower row's first gate bar
+# bring rd down from its Metal3 pin to the lower row's first gate bar; the
+# pad reaches 0.4 um up at least, so the pin's Metal3 keeps its least area
+# (M3.d) whatever the gate bar's height
 rect m3 0 1.15 $x_in 1.35
-rect m3 [expr {$x_in - 0.145}] [expr {min(1.15, $y_g - 0.1)}] [expr {$x_in + 0.145}] [expr {max(1.35, $y_g + 0.1)}]
+rect m3 [expr {$x_in - 0.145}] [expr {min(1.15, $y_g - 0.1)}] [expr {$x_in + 0.145}] [expr {max(1.55, $y_g + 0.1)}]
 via2 $x_in $y_g h
 
 # turn rd_i up to its track in the lower row

@@ -258,17 +258,19 @@ proc gen_sizes::load_table {caps nor_drive} {
 # fixed, each stage is {form off}, and driver names the stages that set a
 # width pair, with "-" for fixed ones. Form long follows the netlists, which
 # draw the PMOS of dec_wwl, dec_rwl, rd_i, wr_i and both bit-line drivers
-# 0.2 um long for leakage. The nand4's sel_n output drives two paths, the
-# sel inverter and the rwl_b nor2, each the other's off-path load (sel_in
-# and nor_in).
-proc gen_sizes::path_table {loads {sel_in 0} {nor_in 0}} {
+# 0.2 um long for leakage. The nand4's sel_n output drives the sel inverter
+# and the rwl_b nor2. The nor2 stays at unit drive: rwl_b leads rwl by more
+# than its own delay, and every unit more on sel_n slows rwl (doc/failures.md),
+# so it is the off-path load of row_select and the fixed input of
+# read_word_b.
+proc gen_sizes::path_table {loads nor_in} {
     dict with loads {}
     return [list \
         [list address kit [list {kit 0} [list inv $a] {inv 0}] $a {- abuf_an abuf_a}] \
         [list read_strobe kit [list {kit 0} [list inv $rd_n] {long 0}] $rd_i {- rd_n rd_i}] \
         [list write_strobe kit [list {kit 0} {inv 0} {skew 0}] $wr_i {- wr_n wr_i}] \
         [list row_select nand4 [list [list nand4 $nor_in] {long 0}] $sel {- dec_sel}] \
-        [list read_word_b nand4 [list [list nand4 $sel_in] {nor2 0} {inv 0}] $rwl_b {- dec_nor dec_rwlb}] \
+        [list read_word_b nor2 [list {nor2 0} {inv 0}] $rwl_b {dec_nor dec_rwlb}] \
         [list write_word nand2 [list {nand2 0} {long 0}] $wwl {- dec_wwl}] \
         [list read_word nand2 [list {nand2 0} {long 0}] $rwl {- dec_rwl}] \
         [list bit_line delay [list [list delay $comp_n] {long 0} {long 0}] $wbl {- wdrv_data wdrv_wbl}] \
@@ -330,26 +332,14 @@ proc gen_sizes::size_one {path gates} {
 proc gen_sizes::size_all {caps} {
     set gates [gate_table $caps]
 
-    # The sel inverter and the rwl_b nor2 load each other's nand4, and the
-    # nor2's size sets the rd_n load, so size both paths in turn, starting
-    # from unit gates, until they settle.
-    set sel_in [dict get $gates long c]
+    # the rwl_b nor2 at unit drive: its sel_n pin loads the nand4, and its
+    # rd_n pin is one unit of the rd_n line
     set nor_in [dict get $gates nor2 c]
-    for {set pass 0} {$pass < 6} {incr pass} {
-        foreach path [path_table [load_table $caps 1.0] $sel_in $nor_in] {
-            switch [lindex $path 0] {
-                row_select { set sel_next [lindex [dict get [size_one $path $gates] caps] 1] }
-                read_word_b { set nor_next [lindex [dict get [size_one $path $gates] caps] 1] }
-            }
-        }
-        set sel_in $sel_next
-        set nor_in $nor_next
-    }
-    set loads [load_table $caps [expr {$nor_in / [dict get $gates nor2 c]}]]
+    set loads [load_table $caps 1.0]
 
     set lines {}
     set report {}
-    foreach path [path_table $loads $sel_in $nor_in] {
+    foreach path [path_table $loads $nor_in] {
         lassign $path name input stages load drivers
         set result [size_one $path $gates]
         lappend lines [format "* %s: load %.2f fF, F %.2f, f %.2f" \

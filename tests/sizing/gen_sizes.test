@@ -104,23 +104,22 @@ test write-word-by-hand {dec_wwl from the measured log} -body {
 } -result {{.param dec_wwl_wn=2.225u dec_wwl_wp=3.335u}}
 
 # The nand4 (2.17962 fF) drives two branches: dec_sel, whose sel line carries
-# 2 * 3.02749 = 6.05498 fF of nand2 pins, and the rwl_b nor2 (sel_n pin), whose
-# inverter drives 16 * 1.33151 + 16 * 1.05 of drawn wire = 38.1042 fF.
-# g_nand4 = 8.39102 * 2.17962 / 9.27595 = 1.97168, g_long = 1.55829 and the
-# nor2's sel_n pin g = 6.35730 * 2.23619 / 9.27595 = 1.53258. Each branch is
-# the other's off-path load, so by hand, repeating to a fixed point:
-# row_select 2.17962 f^2 = 1.97168 (1.55829 * 6.05498 + C_nor f) and
-# read_word_b 2.17962 f^3 = 1.97168 (1.53258 * 38.1042 + C_sel f^2) settle at
-# f = 4.5047 and 4.5043 with C_sel = 2.0946 fF and C_nor = 2.8784 fF.
-# dec_sel: 1.16399 units of 1.79948 fF, wn 0.3492 -> 0.350u, wp 0.5238 -> 0.525u;
-# nor2: 1.28718 units of 2.23619 fF, wn 0.3862 -> 0.385u, wp 1.1585 -> 1.160u;
-# rwl_b inverter: C_in = 38.1042 / 4.5043 = 8.4596 fF, 5.62057 units of
-# 1.50511 fF, wn 1.6862 -> 1.685u, wp 2.5293 -> 2.530u.
+# 2 * 3.02749 = 6.05498 fF of nand2 pins, and the rwl_b nor2 at unit drive,
+# whose sel_n pin (2.23619 fF) is fixed. g_nand4 = 8.39102 * 2.17962 /
+# 9.27595 = 1.97168 and g_long = 1.55829, so row_select solves
+# 2.17962 f^2 = 1.97168 (1.55829 * 6.05498 + 2.23619 f): f = 4.10307,
+# C_sel = 2.29960 fF, 1.27792 units of 1.79948 fF, wn 0.3834 -> 0.385u,
+# wp 0.5751 -> 0.575u. The nor2 is the fixed input of read_word_b, with
+# g = 6.35730 * 2.23619 / 9.27595 = 1.53258 on its sel_n pin and widths
+# 0.300u and 2 x 0.450u; its inverter drives 16 * 1.33151 + 16 * 1.05 of
+# drawn wire = 38.1042 fF: F = 1.53258 * 38.1042 / 2.23619 = 26.1148,
+# f = 5.11027, C_in = 7.4564 fF, 4.95406 units of 1.50511 fF,
+# wn 1.4862 -> 1.485u, wp 2.2293 -> 2.230u.
 test row-paths-by-hand {dec_sel, dec_nor and dec_rwlb from the measured log} -body {
     set caps [gen_sizes::parse_caps $good good]
     lassign [gen_sizes::render $caps test] text
     regexp -all -inline -line {^\.param dec_(?:sel|nor|rwlb)_.*$} $text
-} -result {{.param dec_sel_wn=0.350u dec_sel_wp=0.525u} {.param dec_nor_wn=0.385u dec_nor_wp=1.160u} {.param dec_rwlb_wn=1.685u dec_rwlb_wp=2.530u}}
+} -result {{.param dec_sel_wn=0.385u dec_sel_wp=0.575u} {.param dec_nor_wn=0.300u dec_nor_wp=0.900u} {.param dec_rwlb_wn=1.485u dec_rwlb_wp=2.230u}}
 
 test every-name {every size name appears once, in order} -body {
     set caps [gen_sizes::parse_caps $good good]

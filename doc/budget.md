@@ -164,3 +164,38 @@ The true path (bit_in to wbl) sets the ratio at every corner. With the split com
 | fs, 1.05 V, 105 C | 1.370 | 1.449 | 713 | 421 | 1.695 | periph_timing.sp, data_hold_ratio |
 
 The data and wwl columns are those of the final design (bit_in to wbl falling, wr to wwl0 at 10 %). Every corner now holds the 1.5 ratio, and the write time at ss, 1.08 V, -40 C is unchanged at 0.999 ns, because the address path sets it.
+
+## Cycle energy
+
+The energy bench (benches/energy.sp) writes and reads the macro at tt, 1.2 V, 25 C and prints the charge that the supply gives over the cycle as cycle_pj. Two more benches give the same cycle in other forms, and all three are written by benches/gen/benches.tcl:
+
+- benches/energy_split.sp gives each block family its own supply source, in a copy of the top level (sram16x16_split): the 16 columns, the decoder (address buffers and row decoders), both strobe buffers, and the 16 write drivers. It runs in the models configuration, where each drawn leaf is its own extraction and the wires between leaves are the floorplan's estimates in ip/wires.spi.
+- benches/macro_energy.sp runs the cycle on the whole macro's flat extraction (signoff/macro.toml), with its top-level wires as drawn.
+
+Each row names the run that gave it.
+
+| Design | columns, pJ | decoder, pJ | strobe buffers, pJ | write drivers, pJ | energy_split cycle, pJ | whole extraction, pJ | Source |
+|---|---|---|---|---|---|---|---|
+| only the column drawn, schematic periphery | 1.53 | 0.56 | 0.60 | 0.84 | 3.53 | - | a per-family supply split of the energy bench on the macro as it landed before the periphery was drawn; its run log is not kept |
+| every leaf drawn, column 5.615 um wide | - | - | - | - | - | 4.348 | macro_energy, signoff sim signoff/macro.toml macro_energy --corner tt |
+| column 6.015 um wide, rwl_b nand2 on sel and rd_i | 1.663 | 0.608 | 0.688 | 0.979 | 3.939 | 3.992 | energy_split and macro_energy at tt |
+| rwl_b inverter from a unit nor2 of sel_n and rd_n | 1.652 | 0.574 | 0.583 | 0.974 | 3.784 | 3.901 | signoff sim signoff/sram16x16.toml energy_split --corner tt; signoff sim signoff/macro.toml macro_energy --corner tt |
+
+energy.sp on the models configuration gives 3.784 pJ for the last design, the same as the sum of the split (signoff sim signoff/sram16x16.toml energy --corner tt). The whole extraction takes 0.117 pJ more, the coupling and wire of the top level that the estimates of ip/wires.spi leave out.
+
+rd_i carried 233.55 fF (ip/sizes.spi, read strobe load) while every row's rwl_b nand2 hung on it, and it swings twice in each read. rwl_b is now the output of an inverter driven by a nor2 of sel_n and rd_n, so rd_i carries only the 16 read gates and its bus, 57.20 fF. The nor2 stays at unit drive: sized for its own least delay it loaded the nand4's sel_n enough to take the drawn row decoder over its rwl limit (doc/failures.md). The strobe buffers' share fell from 0.688 to 0.583 pJ and the decoder's from 0.608 to 0.574 pJ.
+
+The whole extraction still sits within 5 % of the specification's 4 pJ (3.901 pJ, 97.5 %). The columns and the write drivers take 69 % of the cycle; the remaining margin is not worked on further here.
+
+Read access at ss, 1.08 V, 105 C, before and after the rd_i cut:
+
+| Design | models configuration, ns | whole extraction, ns | Source |
+|---|---|---|---|
+| rwl_b nand2 on sel and rd_i | 2.184 | 2.144 | signoff sim signoff/sram16x16.toml read; signoff run signoff/macro.toml |
+| rwl_b from a unit nor2 of sel_n and rd_n | 2.210 | 2.185 | the same runs |
+
+The read is 26 to 41 ps slower, because rwl_b now follows rd_n through a unit nor2 and an inverter where it followed rd_i through one nand2. The whole extraction reads in 2.159 ns at -40 C. Both stay far inside the specification's 4.0 ns.
+
+### Row decoder alone
+
+signoff/rowdec.toml holds the drawn row decoder to 1.00 ns from the last address input to rwl at ss, 0.95 V, -40 C. Its extraction gives 0.974 ns there and 0.625 ns at ss, 1.08 V, -40 C, inside the 0.65 ns decode and rwl budget above; the schematic gives 0.932 and 0.605 ns (signoff sim signoff/rowdec.toml rowdec --corner ss, with and without --schematic).

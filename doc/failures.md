@@ -164,3 +164,25 @@ figures come from the block benches under benches/blocks/ on the schematic.
   from a small nor2 of sel_n and rd_n, which keeps it a stage ahead of rwl
   and leaves rd_i with 57.20 fF (doc/budget.md gives the split and the read
   access before and after).
+- **Drawn row decoder over its rwl limit.** With the nor2 of sel_n and rd_n
+  sized on its own path for the least delay, the extracted row decoder took
+  1.004 ns from a0 to rwl at ss, 0.95 V, -40 C against 1.00 ns (signoff run
+  signoff/rowdec.toml). The nor2 loaded the nand4's sel_n with 1.55 um of
+  gate beside the select inverter, though rwl_b led rwl by 243 ps on the
+  schematic. The nor2 now stays at unit drive (sizing/gen_sizes.tcl); the
+  select inverter grew from 0.350/0.525 to 0.385/0.575 um, the extraction
+  takes 0.974 ns and rwl_b still leads by 191 ps on the schematic there.
+  The smaller nor2 then left its stack contacts under the least Metal1
+  area and its bstack strip 0.20 um from the rd_n pad on Metal2
+  (signoff/rowdec.toml drc); the contacts are padded and the strip moved
+  down.
+- **Read strobe bench on the old rwl_b loads.** benches/strobe_rd.sp still
+  loaded rd_i with every row's rwl_b gate and left the rwl_b nor2 gates
+  off rd_n, after rwl_b had moved to rd_n; with the unit nor2 it printed
+  454.4 ps against 450 ps at ss, 0.95 V, -40 C on the extraction. The bench
+  now carries the read gates on rd_i, the nor2 gates on rd_n and both
+  lines' floorplan lengths; it prints 372.1 ps there, and the limit's
+  derivation (0.30 ns times the schematic's 333.2 over 226.9 ps, rounded
+  up to 50 ps) still gives 450 ps. The smaller rd_i stage also lowered the
+  gate bar under the rd pin's Metal3 pad, which fell under its least area
+  (M3.d); the pad is now at least 0.4 um tall.
