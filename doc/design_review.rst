@@ -407,3 +407,29 @@ Findings while drawing the macro
        into ip/wires.spi, which only the models configuration's benches
        instantiate.
      - signoff/macro.toml lvs; rebuilt view ip/wires.spi
+   * - D4
+     - The rwl_b nor2, sized for its own least delay, loaded the nand4's
+       sel_n with 1.55 um of gate, and the drawn row decoder took 1.004 ns
+       from a0 to rwl at ss, 0.95 V, -40 C against its 1.00 ns limit.
+     - misses a leaf's row
+     - The nor2 stays at unit drive (sizing/gen_sizes.tcl), since rwl_b
+       leads rwl by more than the nor2's delay; the select inverter grows
+       with the smaller off-path load. The extraction takes 0.974 ns.
+     - rowdec_rwl_delay (signoff/rowdec.toml); tests/sizing/gen_sizes.test
+       row-paths-by-hand
+   * - D5
+     - The read strobe bench kept the rwl_b gates on rd_i after rwl_b moved
+       to a nor2 on rd_n, so it judged strobe_rd under loads that the macro
+       no longer has.
+     - measures the wrong thing
+     - benches/strobe_rd.sp carries the read gates on rd_i, the nor2 gates
+       and keepers on rd_n, and both lines' floorplan lengths.
+     - strobe_rd_delay (signoff/strobe_rd.toml)
+   * - D6
+     - strobe_wr's wr_i output and row 9's wr_i input land 0.21 um apart on
+       the wr_i bus line, and their two Via pads left a 10 nm notch on
+       Metal2.
+     - breaks the macro's DRC
+     - layout/sram16x16.tcl joins any two pads on one bus line that sit
+       closer than a space apart.
+     - signoff/macro.toml drc

@@ -16,6 +16,7 @@ namespace eval plot {
         Via1    19/0 {20 20 90}    0.90
         Metal2  10/0 {170 70 200}  0.35
         Metal3  30/0 {235 150 30}  0.30
+        Metal4  50/0 {90 90 90}    0.22
     }
     variable background {255 255 255}
     variable margin 8

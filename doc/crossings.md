@@ -106,3 +106,35 @@ crossings. The energy and sweep benches were not run either.
   adds no new cause. The run is in `build/crossings/leakage_b`. Note that the
   printout of that run also judges standby_leakage (at most 100 nA), whose
   own point is tt, 1.0 V, 25 C.
+
+## Drawn periphery leaves
+
+Each drawn periphery leaf has its own configuration of kind analog, whose
+bench simulates the leaf's extraction (capacitance only) with its loads.
+Each bench was run once at the three crossings, on commit 8443fa3 after
+`make leaves`, with the commands below. Every crossing outside the row's
+own point is judged against that row, as the nearest. Runs are left under
+`build/crossings/`.
+
+| Block | Bench | Crossing | Figure | Result | Command |
+|---|---|---|---|---|---|
+| rowdec | rowdec | (a) | delay_ns 0.975, wwl_ns 0.976, rd_pmos_lead_ps 109 | met, rowdec_rwl_delay at most 1.00 ns (its own point) | `signoff sim signoff/rowdec.toml rowdec --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/rowdec_a` |
+| rowdec | rowdec | (b) | delay_ns 0.570, wwl_ns 0.595, rd_pmos_lead_ps 145 | met, nearest rowdec_rwl_delay | `signoff sim signoff/rowdec.toml rowdec --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/rowdec_b` |
+| rowdec | rowdec | (c) | delay_ns 0.368, wwl_ns 0.378, rd_pmos_lead_ps 64 | met, nearest rowdec_rwl_delay | `signoff sim signoff/rowdec.toml rowdec --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/rowdec_c` |
+| write_drv | write_drv | (a) | delay_min_ps 1468, delay_max_ps 1702 | met, nearest write_drv_data_hold, at least 345 ps | `signoff sim signoff/write_drv.toml write_drv --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/write_drv_a` |
+| write_drv | write_drv | (b) | delay_min_ps 816, delay_max_ps 972 | met, nearest write_drv_data_hold | `signoff sim signoff/write_drv.toml write_drv --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/write_drv_b` |
+| write_drv | write_drv | (c) | delay_min_ps 590, delay_max_ps 687 | met, nearest write_drv_data_hold | `signoff sim signoff/write_drv.toml write_drv --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/write_drv_c` |
+| addr_buf | addr_buf | (a) | delay_ps 218 | met, addr_buf_delay at most 500 ps (its own point) | `signoff sim signoff/addr_buf.toml addr_buf --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/addr_buf_a` |
+| addr_buf | addr_buf | (b) | delay_ps 112 | met, nearest addr_buf_delay | `signoff sim signoff/addr_buf.toml addr_buf --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/addr_buf_b` |
+| addr_buf | addr_buf | (c) | delay_ps 86 | met, nearest addr_buf_delay | `signoff sim signoff/addr_buf.toml addr_buf --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/addr_buf_c` |
+| strobe_rd | strobe_rd | (a) | delay_ps 372, rd_n_ps 183 | met, strobe_rd_delay at most 450 ps (its own point) | `signoff sim signoff/strobe_rd.toml strobe_rd --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/strobe_rd_a` |
+| strobe_rd | strobe_rd | (b) | delay_ps 212, rd_n_ps 94 | met, nearest strobe_rd_delay | `signoff sim signoff/strobe_rd.toml strobe_rd --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/strobe_rd_b` |
+| strobe_rd | strobe_rd | (c) | delay_ps 151, rd_n_ps 72 | met, nearest strobe_rd_delay | `signoff sim signoff/strobe_rd.toml strobe_rd --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/strobe_rd_c` |
+| strobe_wr | strobe_wr | (a) | fall_ps 166, rise_ps 330 | met, strobe_wr_fall at most 250 ps (its own point) | `signoff sim signoff/strobe_wr.toml strobe_wr --corner ss --at vdd=0.95 --at temp=-40 --out build/crossings/strobe_wr_a` |
+| strobe_wr | strobe_wr | (b) | fall_ps 85, rise_ps 216 | met, nearest strobe_wr_fall | `signoff sim signoff/strobe_wr.toml strobe_wr --corner ff --at vdd=0.95 --at temp=105 --out build/crossings/strobe_wr_b` |
+| strobe_wr | strobe_wr | (c) | fall_ps 65, rise_ps 146 | met, nearest strobe_wr_fall | `signoff sim signoff/strobe_wr.toml strobe_wr --corner ss --at vdd=1.32 --at temp=-40 --out build/crossings/strobe_wr_c` |
+
+The write driver's data delay is least at its own point, ff, 1.32 V, 105 C,
+which no crossing reaches, so its lower limit is the one these runs judge
+least. The whole macro's read bench (signoff/macro.toml) was not run at the
+crossings.
