@@ -98,16 +98,16 @@ the range, which is the figure to design to.
 
 | Figure | From | ss -40 C | ss 25 C | ss 105 C | tt -40 C | tt 25 C | tt 105 C | ff -40 C | ff 25 C | ff 105 C | Largest |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| read access | read path, slower of a one and a zero | 1.94 | 1.98 | 1.98 | 1.18 | 1.22 | 1.26 | 0.79 | 0.83 | 0.89 | 1.98 |
-| write time | write path | 1.03 | 1.05 | 1.07 | 0.66 | 0.68 | 0.71 | 0.46 | 0.49 | 0.52 | 1.07 |
-| write-through time | write time plus read access | 2.97 | 3.02 | 3.04 | 1.84 | 1.90 | 1.98 | 1.26 | 1.32 | 1.41 | 3.04 |
-| read-off time | T_READ_OFF | 1.74 | 1.91 | 2.14 | 1.07 | 1.21 | 1.43 | 0.75 | 0.88 | 1.07 | 2.14 |
+| read access | read path, slower of a one and a zero | 2.14 | 2.17 | 2.15 | 1.27 | 1.31 | 1.35 | 0.84 | 0.88 | 0.93 | 2.17 |
+| write time | write path | 1.08 | 1.10 | 1.12 | 0.69 | 0.71 | 0.74 | 0.47 | 0.50 | 0.53 | 1.12 |
+| write-through time | write time plus read access | 3.22 | 3.27 | 3.27 | 1.95 | 2.02 | 2.09 | 1.31 | 1.38 | 1.46 | 3.27 |
+| read-off time | T_READ_OFF | 1.97 | 2.15 | 2.40 | 1.19 | 1.35 | 1.60 | 0.84 | 0.98 | 1.19 | 2.40 |
 | least rd-low time | T_RD_LOW_MIN | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least wr pulse, address set ahead | T_WR_MIN | 0.38 | 0.40 | 0.41 | 0.26 | 0.27 | 0.29 | 0.19 | 0.20 | 0.21 | 0.41 |
-| least wr pulse, address with wr | write time less T_WWL_OFF | 0.63 | 0.65 | 0.67 | 0.41 | 0.43 | 0.45 | 0.29 | 0.31 | 0.34 | 0.67 |
+| least wr pulse, address set ahead | T_WR_MIN | 0.53 | 0.56 | 0.57 | 0.35 | 0.37 | 0.39 | 0.25 | 0.27 | 0.28 | 0.57 |
+| least wr pulse, address with wr | write time less T_WWL_OFF | 0.63 | 0.65 | 0.68 | 0.42 | 0.43 | 0.46 | 0.30 | 0.31 | 0.34 | 0.68 |
 | address setup to wr rising | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | address hold after wr falling | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| bit_in setup to wr falling | T_SETUP | 0.77 | 0.80 | 0.84 | 0.48 | 0.51 | 0.56 | 0.34 | 0.37 | 0.41 | 0.84 |
+| bit_in setup to wr falling | T_SETUP | 0.92 | 0.96 | 1.00 | 0.56 | 0.60 | 0.65 | 0.39 | 0.42 | 0.46 | 1.00 |
 | bit_in hold after wr falling | T_HOLD | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 The read access is the later of the rd path (T_RD_STROBE + T_RD_GATE) and
@@ -243,14 +243,15 @@ from device counts. The counts below are taken from the netlists in `ip/`:
 |---|---|---|---|
 | column | 16 | 167 | 2672 |
 | address buffer | 4 | 4 | 16 |
-| row decoder | 16 | 26 | 416 |
-| strobe buffer | 2 | 4 | 8 |
+| row decoder | 16 | 28 | 448 |
+| read strobe buffer | 1 | 4 | 4 |
+| write strobe buffer | 1 | 4 | 4 |
 | write driver | 16 | 26 | 416 |
-| whole macro |  |  | 3528 |
+| whole macro |  |  | 3560 |
 
 At the column's own density of 1.827 um2 per device (305 um2 over 167
-devices), the periphery's 856 devices take about 1564 um2. With 16 columns
-placed side by side (4880 um2), the macro takes about 6444 um2. This is an
+devices), the periphery's 888 devices take about 1622 um2. With 16 columns
+placed side by side (4880 um2), the macro takes about 6502 um2. This is an
 estimate, not a drawn layout, and it leaves out the wiring between the
 blocks.
 

@@ -98,16 +98,16 @@ the range, which is the figure to design to.
 
 | Figure | From | ss -40 C | ss 25 C | ss 105 C | tt -40 C | tt 25 C | tt 105 C | ff -40 C | ff 25 C | ff 105 C | Largest |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| read access | read path, slower of a one and a zero | 2.99 | 2.95 | 2.81 | 1.94 | 1.93 | 1.88 | 1.31 | 1.32 | 1.34 | 2.99 |
-| write time | write path | 1.57 | 1.53 | 1.48 | 1.05 | 1.04 | 1.04 | 0.75 | 0.75 | 0.77 | 1.57 |
-| write-through time | write time plus read access | 4.56 | 4.48 | 4.29 | 3.00 | 2.97 | 2.92 | 2.06 | 2.08 | 2.10 | 4.56 |
-| read-off time | T_READ_OFF | 2.40 | 2.56 | 2.76 | 1.51 | 1.65 | 1.86 | 1.04 | 1.17 | 1.38 | 2.76 |
+| read access | read path, slower of a one and a zero | 3.35 | 3.28 | 3.08 | 2.12 | 2.09 | 2.02 | 1.40 | 1.41 | 1.42 | 3.35 |
+| write time | write path | 1.65 | 1.61 | 1.56 | 1.10 | 1.09 | 1.08 | 0.76 | 0.77 | 0.79 | 1.65 |
+| write-through time | write time plus read access | 5.01 | 4.90 | 4.65 | 3.22 | 3.18 | 3.11 | 2.17 | 2.18 | 2.20 | 5.01 |
+| read-off time | T_READ_OFF | 2.73 | 2.90 | 3.10 | 1.70 | 1.85 | 2.09 | 1.16 | 1.31 | 1.54 | 3.10 |
 | least rd-low time | T_RD_LOW_MIN | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least wr pulse, address set ahead | T_WR_MIN | 0.57 | 0.58 | 0.57 | 0.40 | 0.41 | 0.42 | 0.30 | 0.31 | 0.32 | 0.58 |
-| least wr pulse, address with wr | write time less T_WWL_OFF | 0.98 | 0.95 | 0.94 | 0.66 | 0.66 | 0.67 | 0.48 | 0.48 | 0.50 | 0.98 |
+| least wr pulse, address set ahead | T_WR_MIN | 0.78 | 0.80 | 0.79 | 0.56 | 0.57 | 0.57 | 0.40 | 0.41 | 0.42 | 0.80 |
+| least wr pulse, address with wr | write time less T_WWL_OFF | 0.96 | 0.95 | 0.94 | 0.66 | 0.67 | 0.67 | 0.48 | 0.49 | 0.50 | 0.96 |
 | address setup to wr rising | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | address hold after wr falling | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| bit_in setup to wr falling | T_SETUP | 1.16 | 1.17 | 1.17 | 0.74 | 0.77 | 0.80 | 0.52 | 0.55 | 0.58 | 1.17 |
+| bit_in setup to wr falling | T_SETUP | 1.39 | 1.40 | 1.39 | 0.87 | 0.90 | 0.93 | 0.60 | 0.63 | 0.66 | 1.40 |
 | bit_in hold after wr falling | T_HOLD | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 The read access is the later of the rd path (T_RD_STROBE + T_RD_GATE) and
@@ -246,14 +246,15 @@ from device counts. The counts below are taken from the netlists in `ip/`:
 |---|---|---|---|
 | column | 16 | 167 | 2672 |
 | address buffer | 4 | 4 | 16 |
-| row decoder | 16 | 26 | 416 |
-| strobe buffer | 2 | 4 | 8 |
+| row decoder | 16 | 28 | 448 |
+| read strobe buffer | 1 | 4 | 4 |
+| write strobe buffer | 1 | 4 | 4 |
 | write driver | 16 | 26 | 416 |
-| whole macro |  |  | 3528 |
+| whole macro |  |  | 3560 |
 
 At the column's own density of 1.827 um2 per device (305 um2 over 167
-devices), the periphery's 856 devices take about 1564 um2. With 16 columns
-placed side by side (4880 um2), the macro takes about 6444 um2. This is an
+devices), the periphery's 888 devices take about 1622 um2. With 16 columns
+placed side by side (4880 um2), the macro takes about 6502 um2. This is an
 estimate, not a drawn layout, and it leaves out the wiring between the
 blocks.
 
