@@ -385,9 +385,11 @@ module patterns;
             expected[5] = {data[15:4], 4'bxxxx};
             #(rest_gap);
 
-            // Rule 3: bits 3 to 0 of word 6 move exactly the setup time ahead of wr falling
+            // Rule 3: bits 3 to 0 of word 6 move the setup time ahead of wr falling,
+            // rounded up to the 1 ps step: a fitted setup time such as 0.6008 ns
+            // would otherwise land 0.600 ns ahead, inside the rule, by rounding
             data = 16'h6A6A;
-            pulse_write_late_data(6, data, 16'h000F, width, dut.T_SETUP);
+            pulse_write_late_data(6, data, 16'h000F, width, $ceil(dut.T_SETUP * 1000.0) / 1000.0);
             expected[6] = data ^ 16'h000F;
             #(rest_gap);
 

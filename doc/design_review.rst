@@ -253,15 +253,19 @@ Review of the changes after the first landing
        patch to ip/bitcell.spi reaches no simulation.
      - breaks CI
      - The bulk fault moved to the row decoder, which stays schematic.
-     - fault rowdec_pmos_bulk on standby_leakage
+     - fault rowdec_pmos_bulk on standby_leakage, until the row decoder
+       was drawn; since then finding 18's rowdec_rwl_pmos_long on
+       rowdec_rwl_delay (signoff/rowdec.toml)
    * - 16
      - A fault aimed at a read row never runs the model, and a slip in a
        block that the model is fitted from moves the model with the
        transistors.
      - wastes a session
      - A slip in the top-level wiring, aimed at model_agreement_slow.
-     - fault columns_rd_n_on_wr_n on model_agreement_slow (the columns'
-       rd_n pin on wr_n in ip/sram16x16.spi, which the slice doesn't read)
+     - fault columns_rd_n_on_rd_i on model_agreement_slow (the columns'
+       rd_n pin on rd_i in ip/sram16x16.spi, which the slice doesn't
+       read); it was columns_rd_n_on_wr_n until wr_n moved inside
+       strobe_wr
    * - 17
      - The pattern bench has no corner and can't borrow the model bench's
        fit, so it would run on stale parameter sets after a resize.
@@ -290,8 +294,8 @@ Findings while building the timed model
      - breaks CI
      - A bit that the macro does not read within its event counts as the
        event's length, a lower bound that the bench prints as such.
-     - fault columns_rd_n_on_wr_n on model_agreement_slow (above 34 % at
-       every point); tests/model.test (macro-access cases)
+     - fault columns_rd_n_on_rd_i on model_agreement_slow (its successor,
+       see finding 16); tests/model.test (macro-access cases)
    * - M2
      - ngspice prints a number for a param measure built on a failed
        crossing, so a missed crossing in the slice could give a wrong term.

@@ -152,6 +152,20 @@ proc read_back {value_of} {
     return $lines
 }
 
+# Each read buffer's rbl at its rest level while rd is low. With rd low
+# every cell's read gate is off and the low keeper holds rbl, so this is
+# the state that the circuit settles to. It also gives a broken keeper
+# enable, where the half keeper and the trip inverter hold rbl as a latch,
+# a start for its operating point, which at ss, -40 C found none.
+proc rest_rbl {} {
+    global bits
+    set lines {}
+    for {set c 0} {$c < $bits} {incr c} {
+        lappend lines ".ic v([expr {$::flat ? "xdut.xcol${c}_rbl" : "xdut.xcol$c.rbl"}])=0"
+    }
+    return $lines
+}
+
 # stored word by .ic on both cell nodes
 proc store {row value} {
     global bits ic_one ic_zero
@@ -312,6 +326,11 @@ proc read_bench {} {
     lappend lines ""
     lappend lines "* stored data: [join [lmap w [lsort -integer [array names stored]] {format "word %d %s" $w $stored($w)}] {, }], $background elsewhere"
     for {set w 0} {$w < $words} {incr w} { lappend lines {*}[store $w [lindex $value $w]] }
+    if {[lindex $events 0 0] <= 0.0 || [lindex $events 0 1] ne "rd_rise"} {
+        error "read bench: rd must start low for rbl's rest level"
+    }
+    lappend lines "* rbl at rest, rd low at time zero"
+    lappend lines {*}[rest_rbl]
     if {$::flat} {
         lappend lines {*}[read_back [list lindex $value]]
     }

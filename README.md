@@ -13,6 +13,9 @@ speed, read in 4 ns) and from 0.95 to 1.05 V (low power), at -40 to 105 C.
 What sets this design apart is that every scalable driver is sized by
 logical effort from capacitances that ngspice measures on the kit's own
 devices (sizing/), and that a size sweep then confirms the word-line driver.
+Every block is drawn in Magic from the kit's sg13_lv generators, and the
+macro is handed over as one cell, `sram16x16`, with its GDS and LEF
+(131.435 x 67.13 um).
 
 ## Block diagram
 
@@ -20,13 +23,19 @@ devices (sizing/), and that a size sweep then confirms the word-line driver.
  addr[3:0] --> addr_buf x4 --a, a_n--> rowdec x16: nand4 -> inv -> sel
                                           sel, wr_i -> nand2 -> inv -> wwl[r]
                                           sel, rd_i -> nand2 -> inv -> rwl[r]
-                                          sel, rd_i -> nand2 -> rwl_b[r]
- wr --> strobe_buf --> wr_i (slow rise, fast fall)
- rd --> strobe_buf --> rd_i, rd_n
+                                          sel_n, rd_n -> nor2 -> inv -> rwl_b[r]
+ wr --> strobe_wr --> wr_i (slow rise, fast fall)
+ rd --> strobe_rd --> rd_n (row decoders' rwl_b nor2, read buffers' keepers)
+                 \--> rd_i (row decoders' read nand2)
  bit_in[c] --> write_drv x16 (delayed) --> wbl[c], wbl_b[c]
  column x16: 16 x bitcell on wbl, wbl_b, rbl
              read_buf: trip inverter, gated half-keeper, weak low keeper, output driver --> bit_out[c]
 ```
+
+rwl_b, which opens the PMOS half of each cell's read transmission gate,
+comes from a unit nor2 of the row's sel_n and rd_n and an inverter, so it
+falls ahead of rwl and rd_i carries only the 16 read gates
+(`doc/budget.md`, Cycle energy).
 
 ## Ports
 
@@ -115,28 +124,64 @@ thread, while the rest of CI shared the 8 cores:
 Its time-out of 45 minutes is more than three times the slowest of these.
 Open items and their reasons are listed in `signoff/pending`.
 
-## Column layout
+## Layout
 
-![Column layout, turned on its side with the read buffer on the left](doc/column.png)
+![The whole macro: address and strobe buffers at the left, the row decoders, the 16 columns and the write drivers at the foot; Metal4 stripes in grey](doc/sram16x16.png)
 
-`layout/column.tcl` draws the column in Magic from the kit's
-`sg13g2::sg13_lv_nmos_draw` and `sg13_lv_pmos_draw` generators. It reads
-every device size from the block netlists in `ip/`, so the drawing follows
-a resize. The bit cell is drawn once, with the two halves of the 6T core as
-mirror images, so their devices match, and 16 copies are placed with every
-other row mirrored to share the supply rails and their ties. The read
-buffer (trip inverter, gated half keeper, low keeper and output driver) sits
-at the foot. Row lines run on Metal3, the bit lines and supplies on Metal2.
-The bit cell is 5.615 x 3.02 um.
+Each block is drawn by its own short Magic Tcl script from the kit's
+`sg13g2::sg13_lv_nmos_draw` and `sg13_lv_pmos_draw` generators, reading
+every device size from `ip/`, so a resize redraws it:
+
+| Script | Cell | Size, um | Pitch |
+|---|---|---|---|
+| `layout/column.tcl` | column: 16 bit cells and the read buffer | 6.015 x 53.75 | 3.02 um rows |
+| `layout/rowdec.tcl` | rowdec: one row's decoder and word-line drivers | 18.595 x 3.02 | one row, mirrored in odd rows |
+| `layout/write_drv.tcl` | write_drv | 5.615 x 12.41 | one column |
+| `layout/addr_buf.tcl` | addr_buf | 8.40 x 3.02 | one row |
+| `layout/strobe_rd.tcl` | strobe_rd | 8.40 x 6.04 | two rows |
+| `layout/strobe_wr.tcl` | strobe_wr | 9.60 x 3.02 | one row |
+
+The bit cell is drawn once, with the two halves of the 6T core as mirror
+images, so their devices match, and 16 copies are placed with every other
+row mirrored to share the supply rails and their ties. Row lines run on
+Metal3, the bit lines and supplies on Metal2. The column is 6.015 um wide,
+0.4 um more than the cell, so that rbl runs 0.63 um from the next column's
+wbl (`doc/failures.md`, Whole macro slower than the models configuration).
+
+`layout/sram16x16.tcl` places the drawn leaves as `layout/floorplan.tcl`
+gives them and draws the top-level wires as straight segments: the address
+lines, wr_i, rd_i and rd_n down a Metal2 bus between the left block and the
+row decoders, with Metal3 taps into each row, rd_n along the foot, and
+bit_in and bit_out to their pins. Every port is labelled on metal at the
+macro's edge: addr, wr and rd on Metal3 at the left edge, bit_in on Metal2
+and bit_out on Metal3 at the foot, and vdd and vss on Metal4. vdd and vss
+run as 32 Metal4 stripes, 1.2 um
+wide and 0.555 um apart, over the array, so that a chip's Metal5 grid can
+cross them. Magic writes `build/layout/sram16x16.lef` with the inner metal
+as obstructions, and the sign-off's LEF check passes it (40 pins, no metal
+outside a PIN or OBS). The macro is 131.435 x 67.13 um, which misses the
+plan's 110 x 75 um outline: the 16 columns alone take 96.2 um at their
+6.015 um pitch (listed in `signoff/pending` as macro_outline).
 
 `make rules` runs the project's own check of two of the kit's rules on the
-column's GDS, as given in the kit's *SG13G2 Layout Rules* (Rev 0.4): LU.b
-(every part of an N+ area outside NWell within 20 um of a substrate tie,
-section 7.2.2) and the wide-metal spacing rules of sections 5.16, 5.17 and
-5.25. In the CI run above it found no violation, with the farthest N+ at
-1.46 um from a tie and no line wide enough for a wide-metal rule. The
-layout fault `rbl_via_on_contact` (`tests/faults/column_rbl_via.patch`)
-drops the vias that join the cells' read gates to rbl, and LVS catches it.
+column's and the macro's GDS, as given in the kit's *SG13G2 Layout Rules*
+(Rev 0.4): LU.b (every part of an N+ area outside NWell within 20 um of a
+substrate tie, section 7.2.2) and the wide-metal spacing rules of sections
+5.16, 5.17 and 5.25. In the CI run under Results it found no violation in
+either: the farthest N+ sits 1.46 um from a tie, and the Metal4 stripes
+are the macro's only lines wide enough for a wide-metal rule (all 32 are
+over 0.39 um and none over 10 um), with no other Metal4 near them. 16
+Metal1 regions of the macro are over 0.30 um wide, and none has a
+neighbour within the wide-metal spacing.
+
+Two layout faults are planted by patches that a sign-off applies to a copy:
+`rbl_via_on_contact` (`tests/faults/column_rbl_via.patch`) drops the vias
+that join the cells' read gates to rbl, and the column's LVS catches it;
+`row6_a2_on_a_n2` (`tests/faults/macro_row6_a2.patch`) takes row 6's a2
+input from the a_n2 bus line in `layout/sram16x16.tcl`, and the macro's
+LVS catches it.
+
+![Column layout, turned on its side with the read buffer on the left](doc/column.png)
 
 ## Timed model
 
@@ -186,11 +231,11 @@ bench's own fit, so a resize that is not followed by `make model` fails CI.
 They check 6 of the 18 committed sets: full_tt_25, full_ss_m40,
 full_ff_105, full_ss_105, low_ss_m40 and low_ss_105. The other 12 are
 written by the same fit and are not compared in CI. The fault
-`columns_rd_n_on_wr_n` wires every column's rd_n pin to wr_n in the top
-level, which the slice does not read. It moves the whole macro's read and
-not the model, so model_agreement_slow catches it: in the run named under
-Results it gave 34.2 to 78.1 % at the four points of that row, the worst at
-ss, 0.95 V, -40 C.
+`columns_rd_n_on_rd_i` wires every column's rd_n pin to rd_i in the top
+level, which the slice does not read: the keepers then fight each read. It
+moves the whole macro's read and not the model, so model_agreement_slow
+catches it: in the run named under Results it gave @FAULT@ at the
+four points of that row.
 
 ## What the checks cover
 
@@ -214,23 +259,31 @@ machine. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `signoff/pending`.
 
 ```
-make sim     # writes and reads the checkerboard at typical, prints function.errors
-make test    # what CI runs: Tcl tests, rebuilt views, the drawn column, own rule check, both sign-off configurations, pending list
+make sim-short  # writes and reads four words at typical, about @SIMSHORT@ on one core
+make sim        # writes and reads the checkerboard at typical, about @SIM@ on one core
+make test       # what CI runs: Tcl tests, rebuilt views, every drawn block, own rule check, every sign-off configuration, pending list
 ```
 
-`make sim` takes about 11 minutes on one core, because the function bench
-simulates the whole macro through 32 writes and 32 reads. `make test`
-prints `N passed, N failed` for the Tcl tests, draws the column
-(`make layout`), runs the project's own LU.b and wide-metal spacing check on
-its GDS (`make rules`), then runs `signoff run` on `signoff/sram16x16.toml`
-and `signoff/column.toml`, and prints the pending list. On 8 cores it takes about 22 minutes, and on 2 cores expect about three
+`make sim` and `make sim-short` print each check of the function deck as
+ngspice's output reaches it, and end with function.errors. `make sim`
+simulates the whole macro through 32 writes and 32 reads; CI runs it at five
+corners. `make test` prints `N passed, N failed` for the Tcl tests, draws
+every block and the macro (`make layout`), and then runs three lanes side by
+side: `signoff run signoff/sram16x16.toml` (the models configuration) on 7
+cores, `signoff run signoff/macro.toml` (the whole macro) on 2, and the
+project's own LU.b and wide-metal check (`make rules`) followed by the six
+leaf configurations (`signoff/column.toml`, `rowdec.toml`, `write_drv.toml`,
+`addr_buf.toml`, `strobe_rd.toml`, `strobe_wr.toml`) on 1. It prints each
+lane's log once all have ended, and then the pending list. On 8 cores it
+took @CIWALL@ in the run named under Results; on 2 cores expect about three
 times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`
 (the decoder and the top level), `make benches` (the whole-macro decks),
-`make layout`, `make rules`, `make plots` and `make datasheets` (below), `make signoff`, `make
-sweep` (the wwl driver size sweep) and `make model` (the 18 parameter sets
-of the timed model, about 3 minutes on 8 cores).
+`make leaves` (the six drawn leaves), `make layout` (the leaves and the
+macro), `make rules`, `make plots` and `make datasheets` (below), `make
+signoff`, `make sweep` (the wwl driver size sweep) and `make model` (the 18
+parameter sets of the timed model, 5 minutes on 8 cores).
 
 `make datasheets` writes `doc/datasheet_full.md` and `doc/datasheet_low.md`
 through `doc/datasheet.tcl` from `doc/datasheet.md.in`, the committed
@@ -246,21 +299,23 @@ its rebuild. After a change that moves a figure, copy the new values into
 -40, 25 and 105 C, and `benches/butterfly.sp` at tt, 0.95 V for the nominal
 cell and 40 samples, all calls at once on one core each under
 `build/plots/`. It then draws `doc/read_access_temperature.png`,
-`doc/hold_butterfly.png` and `doc/column.png`, and took 8 minutes on
-8 cores. `make plot-draw` redraws them from `build/plots/` without
+`doc/hold_butterfly.png`, `doc/column.png` and `doc/sram16x16.png`; the
+bench runs took 8 minutes on 8 cores when last timed, before the macro's
+plot was added, and the macro's plot takes about 30 s more. `make plot-draw` redraws them from `build/plots/` without
 simulating.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written subcircuit per block; `sizes.spi` is generated by `sizing/gen_sizes.tcl`, and `decoder.spi` and `sram16x16.spi` by `ip/gen/sram16x16.tcl` |
-| layout/ | `column.tcl` draws the column in Magic from the kit's sg13_lv generators; `rules.tcl` and `plot.tcl` read its GDS |
+| ip/ | one hand-written subcircuit per block; `sizes.spi` is generated by `sizing/gen_sizes.tcl`, and `decoder.spi`, `sram16x16.spi` and `wires.spi` (the top level's wire estimates, from the floorplan's lengths) by `ip/gen/sram16x16.tcl` |
+| layout/ | one Magic Tcl script per drawn block from the kit's sg13_lv generators (`column.tcl`, `rowdec.tcl`, `write_drv.tcl`, `addr_buf.tcl`, `strobe_rd.tcl`, `strobe_wr.tcl`), with the shared helpers `draw.tcl` and `buffer.tcl`; `floorplan.tcl` and `sram16x16.tcl` assemble the macro and write its LEF; `rules.tcl` and `plot.tcl` read the GDS |
+| lib/ | the one reader of each shared input: device sizes and netlists (`netlist.tcl`), sign-off values (`values.tcl`), files (`files.tcl`) |
 | sizing/ | logical-effort library, capacitance deck and size generator |
-| benches/ | signoff decks; `function`, `onehot`, `read`, `write`, `leakage` and `energy` are generated by `benches/gen/benches.tcl`, `margins.sp`, `butterfly.sp`, `column.sp` and `keeper.sp` are hand-written, `sweep.tcl` and `model.tcl` are command benches, `patterns.sv` is the model's pattern testbench, and `plots.tcl` draws the plots of `make plots` |
+| benches/ | signoff decks; `function`, `short`, `onehot`, `read`, `write`, `leakage`, `energy`, `energy_split`, `macro_read` and `macro_energy` are generated by `benches/gen/benches.tcl`, `margins.sp`, `butterfly.sp`, `column.sp`, `keeper.sp` and the leaf benches (`rowdec.sp`, `write_drv.sp`, `addr_buf.sp`, `strobe_rd.sp`, `strobe_wr.sp`) are hand-written, `sweep.tcl` and `model.tcl` are command benches, `patterns.sv` is the model's pattern testbench, and `plots.tcl` draws the plots of `make plots` |
 | benches/blocks/ | block benches run by hand outside CI |
 | model/ | the timed model, its parameter sets (generated by `make model` through `model/params.tcl`) |
-| signoff/ | the macro's and the column's sign-off configurations, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the models configuration `sram16x16.toml`, the whole macro `macro.toml` and one per drawn leaf), the locked limits and the pending list |
 | tests/ | Tcl tests; `tclsh tests/all.tcl` runs them all |
 | doc/ | datasheets (generated by `doc/datasheet.tcl`), design review table, design failures, periphery budgets, crossings and the plots |
 | doc/results/ | the sign-off values that the datasheets quote, copied from a CI run |

@@ -186,3 +186,18 @@ figures come from the block benches under benches/blocks/ on the schematic.
   up to 50 ps) still gives 450 ps. The smaller rd_i stage also lowered the
   gate bar under the rd pin's Metal3 pad, which fell under its least area
   (M3.d); the pad is now at least 0.4 um tall.
+- **Pattern bench's legal setup case landed inside the rule.** After the
+  parameter sets were refitted, the tt fit gave a setup time of 0.6008 ns.
+  benches/patterns.sv moved word 6's data exactly that far ahead of wr
+  falling, and Icarus's 1 ps step placed the change 0.600 ns ahead, inside
+  the rule, so the model rightly made the bits X and model_patterns counted
+  one miss (CI run, model_patterns 1). The bench now rounds that lead up to
+  the next 1 ps.
+- **Fault with no operating point.** With every column's rd_n pin on rd_i
+  (fault columns_rd_n_on_rd_i), the half keeper and the trip inverter hold
+  rbl as a latch while rd is low, and at ss, -40 C ngspice found no
+  operating point for the whole macro's read (gmin and source stepping
+  failed, then "timestep too small"), so two of the four runs of
+  model_agreement_slow gave no value and the fault counted as not caught.
+  The read decks now set each rbl to its rest level, low, by .ic, as they
+  set every cell; the faulty deck then starts in 55 s of a short run.
