@@ -18,10 +18,12 @@ where the specification's read access is at most 4.0 ns. The low-power range
 The block diagram is given in the project's
 [README](../README.md#block-diagram). Four address buffers feed 16 row
 decoders, and each row decoder drives its row's write word line (wwl), read
-word line (rwl) and complement read word line (rwl_b). Two strobe buffers
-turn wr and rd into the internal strobes wr_i and rd_i. Each of the 16 bits
-has a write driver and a column of 16 bit cells with a read buffer at its
-foot, which drives bit_out.
+word line (rwl) and complement read word line (rwl_b). Two strobe buffers,
+strobe_wr and strobe_rd, turn wr and rd into the internal strobes wr_i, rd_i
+and rd_n; rd_n gates each row's rwl_b and the read buffers' keepers. Each of
+the 16 bits has a write driver and a column of 16 bit cells with a read
+buffer at its foot, which drives bit_out. Every block is drawn, and the
+macro is handed over as one cell with its GDS and LEF (131.435 x 67.13 um).
 
 ## Ports
 
