@@ -65,3 +65,29 @@ proc inverter {x n p} {
         [expr {max($last_drain($n), $last_drain($p)) + 0.08}] [expr {$y_g + 0.1}]
     return $last
 }
+
+# Draw the supplies and ties of a row cell_w wide. The width is a whole
+# number of tie pitches, so the ties of cells of any width line up whether
+# they are aligned left or right.
+proc supplies {cell_w} {
+    global row_h y_g
+    rect psd 0.03 -0.15 [expr {$cell_w - 0.03}] 0.15
+    rect m1 0 -0.15 $cell_w 0.15
+    rect nwell 0 $y_g $cell_w [expr {$row_h + 0.45}]
+    rect nsd 0.24 [expr {$row_h - 0.15}] [expr {$cell_w - 0.24}] [expr {$row_h + 0.15}]
+    rect m1 0 [expr {$row_h - 0.15}] $cell_w [expr {$row_h + 0.15}]
+    for {set x 0.6} {$x < $cell_w - 0.3} {set x [expr {$x + 0.6}]} {
+        rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
+        rect nsc [expr {$x - 0.08}] [expr {$row_h - 0.08}] [expr {$x + 0.08}] [expr {$row_h + 0.08}]
+    }
+}
+
+# The input's Metal3 from its pin at the cell's left edge (track 1.25) to a
+# pad over the first gate bar at x_in. The pad reaches 0.4 um up at least,
+# so the pin's Metal3 keeps its least area (M3.d) whatever the gate bar's
+# height; the caller drops the via stack.
+proc input_pin {x_in} {
+    global y_g
+    rect m3 0 1.15 $x_in 1.35
+    rect m3 [expr {$x_in - 0.145}] [expr {min(1.15, $y_g - 0.1)}] [expr {$x_in + 0.145}] [expr {max(1.55, $y_g + 0.1)}]
+}

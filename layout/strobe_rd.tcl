@@ -48,17 +48,8 @@ inverter $x_i rd_i_n rd_i_p
 rect m1 [expr {$x_n + $pitch(rd_n_n) - 0.08}] [expr {$y_g - 0.1}] [expr {$x_i + 0.22}] [expr {$y_g + 0.1}]
 rect m1 [expr {$x_i + $pitch(rd_i_n) - 0.08}] [expr {$y_g - 0.1}] [expr {$x_out + 0.08}] [expr {$y_g + 0.1}]
 
-# Draw the supplies and ties. The width is a whole number of tie pitches, so
-# the ties of cells of any width line up whether they are aligned left or right.
-rect psd 0.03 -0.15 [expr {$cell_w - 0.03}] 0.15
-rect m1 0 -0.15 $cell_w 0.15
-rect nwell 0 $y_g $cell_w [expr {$row_h + 0.45}]
-rect nsd 0.24 [expr {$row_h - 0.15}] [expr {$cell_w - 0.24}] [expr {$row_h + 0.15}]
-rect m1 0 [expr {$row_h - 0.15}] $cell_w [expr {$row_h + 0.15}]
-for {set x 0.6} {$x < $cell_w - 0.3} {set x [expr {$x + 0.6}]} {
-    rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
-    rect nsc [expr {$x - 0.08}] [expr {$row_h - 0.08}] [expr {$x + 0.08}] [expr {$row_h + 0.08}]
-}
+# supplies and ties
+supplies $cell_w
 
 # drop vias for the lines that join the rows: rd, rd_n, rd_i and vss
 via1 $x_in $y_g h
@@ -80,11 +71,8 @@ foreach x [list $x_in $x_out] {
 rect m2 [expr {$x_join - 0.1}] 0.7 [expr {$x_join + 0.1}] [expr {$top - $y_g}]
 rect m2 [expr {$x_tie - 0.1}] 0 [expr {$x_tie + 0.1}] $top
 
-# bring rd down from its Metal3 pin to the lower row's first gate bar; the
-# pad reaches 0.4 um up at least, so the pin's Metal3 keeps its least area
-# (M3.d) whatever the gate bar's height
-rect m3 0 1.15 $x_in 1.35
-rect m3 [expr {$x_in - 0.145}] [expr {min(1.15, $y_g - 0.1)}] [expr {$x_in + 0.145}] [expr {max(1.55, $y_g + 0.1)}]
+# bring rd down from its Metal3 pin to the lower row's first gate bar
+input_pin $x_in
 via2 $x_in $y_g h
 
 # turn rd_i up to its track in the lower row

@@ -43,21 +43,11 @@ rect m1 [expr {$x_n + $pitch(wr_n_n) - 0.08}] [expr {$y_g - 0.1}] [expr {$x_i + 
 set x_out [expr {$x_i + $nf(wr_i_p) * $pitch(wr_i_p) + 0.39}]
 set cell_w [expr {0.6 * ceil(max($x_out + 0.38, $x_i + $nf(wr_i_n) * $pitch(wr_i_n) + 0.43) / 0.6 - 1e-6)}]
 
-# Draw the supplies and ties. The width is a whole number of tie pitches, so
-# the ties of cells of any width line up whether they are aligned left or right.
-rect psd 0.03 -0.15 [expr {$cell_w - 0.03}] 0.15
-rect m1 0 -0.15 $cell_w 0.15
-rect nwell 0 $y_g $cell_w [expr {$row_h + 0.45}]
-rect nsd 0.24 [expr {$row_h - 0.15}] [expr {$cell_w - 0.24}] [expr {$row_h + 0.15}]
-rect m1 0 [expr {$row_h - 0.15}] $cell_w [expr {$row_h + 0.15}]
-for {set x 0.6} {$x < $cell_w - 0.3} {set x [expr {$x + 0.6}]} {
-    rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
-    rect nsc [expr {$x - 0.08}] [expr {$row_h - 0.08}] [expr {$x + 0.08}] [expr {$row_h + 0.08}]
-}
+# supplies and ties
+supplies $cell_w
 
 # bring wr down from its Metal3 pin to the first gate bar
-rect m3 0 1.15 $x_in 1.35
-rect m3 [expr {$x_in - 0.145}] [expr {min(1.15, $y_g - 0.1)}] [expr {$x_in + 0.145}] [expr {max(1.35, $y_g + 0.1)}]
+input_pin $x_in
 stack $x_in $y_g
 
 # turn wr_i up to its track
