@@ -65,15 +65,18 @@ datasheets:
 COLUMN_GDS ?= build/layout/column.gds
 
 # What CI runs. The configurations run side by side in three lanes: the
-# macro's models configuration on 7 cores, the whole macro on 2, and the
+# macro's models configuration on 8 cores, the whole macro on 2, and the
 # project's rule check and the small leaf configurations one after another
-# on 1. Each lane's log is printed once every lane has ended.
+# on 1. The two small lanes end within about 10 minutes, and the models
+# configuration then has every core: its faults run four whole-macro reads
+# and five decoder runs at once. Each lane's log is printed once every lane
+# has ended.
 MACRO_GDS ?= build/layout/sram16x16.gds
 
 test: tests rebuilt layout
 	@mkdir -p build/ci; rm -f build/ci/*; \
-	echo "sign-off: $(CONFIG) on 7 cores, signoff/macro.toml on 2, rules and leaves on 1"; \
-	{ signoff run $(CONFIG) -j 7; echo $$? >build/ci/models.status; } >build/ci/models.log 2>&1 & \
+	echo "sign-off: $(CONFIG) on 8 cores, signoff/macro.toml on 2, rules and leaves on 1"; \
+	{ signoff run $(CONFIG) -j 8; echo $$? >build/ci/models.status; } >build/ci/models.log 2>&1 & \
 	{ signoff run signoff/macro.toml -j 2; echo $$? >build/ci/macro.status; } >build/ci/macro.log 2>&1 & \
 	{ status=0; \
 	  $(TCLSH) layout/rules.tcl $(COLUMN_GDS) column || status=1; \

@@ -269,7 +269,7 @@ ngspice's output reaches it, and end with function.errors. `make sim`
 simulates the whole macro through 32 writes and 32 reads; CI runs it at five
 corners. `make test` prints `N passed, N failed` for the Tcl tests, draws
 every block and the macro (`make layout`), and then runs three lanes side by
-side: `signoff run signoff/sram16x16.toml` (the models configuration) on 7
+side: `signoff run signoff/sram16x16.toml` (the models configuration) on 8
 cores, `signoff run signoff/macro.toml` (the whole macro) on 2, and the
 project's own LU.b and wide-metal check (`make rules`) followed by the six
 leaf configurations (`signoff/column.toml`, `rowdec.toml`, `write_drv.toml`,
