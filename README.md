@@ -56,44 +56,77 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit 6a6655c on 2026-12-24, a
-fresh clone through `.ci/run` on 8 cores, which took 1340 s (22 minutes) of wall time
-and ended `SIGNOFF PASS` for both `signoff/sram16x16.toml` and
-`signoff/column.toml`. The missed stretch row standby_leakage_hot is
-printed as a note and stays listed in `signoff/pending`. Every bench that holds the column simulates the drawn
-column's extraction (capacitance only, from `build/layout/column.mag`), with
-the periphery (address and strobe buffers, row decoders, write drivers)
-from its schematic. The hold and write margins are taken on the schematic
-bit cell. The model rows compare the timed model, fitted at each corner
-from a slice with the extracted column, with the whole macro on the
-extracted column. Each row's worst case over its corners is given, and the
-figures are those of `build/signoff/sram16x16/spec/values.csv`. The
-datasheets (`doc/datasheet_full.md` and `doc/datasheet_low.md`) give the
-timing at every corner and temperature of each supply range.
+The figures below come from the CI run of commit 99320f4 on 2026-12-25, a
+fresh clone through `.ci/run` with an empty HOME and nothing beside it, on
+8 cores, which took 23 min 22 s of wall time and ended `SIGNOFF PASS` for
+every configuration: `signoff/sram16x16.toml`, `signoff/macro.toml` and the
+six leaf configurations. The missed stretch row standby_leakage_hot is
+printed as a note and stays listed in `signoff/pending`.
+
+Two configurations simulate the whole macro:
+
+- `signoff/sram16x16.toml`, the models configuration, holds every locked
+  row. Each drawn leaf (column, rowdec, write_drv, addr_buf, strobe_rd,
+  strobe_wr) is simulated as its own extraction (capacitance only), and the
+  top level and the decoder from their netlists, with the wires between
+  leaves as estimates from the floorplan's lengths (`ip/wires.spi`). The
+  hold and write margins are taken on the schematic bit cell. Rows marked
+  "leaves extracted" below come from it.
+- `signoff/macro.toml` extracts the whole assembled macro flat, top-level
+  wires as drawn, and holds macro_read_access.
+
+Each row's worst case over its corners is given, and the figures are those
+of `build/signoff/*/spec/values.csv`. The datasheets
+(`doc/datasheet_full.md` and `doc/datasheet_low.md`) give the timing at
+every corner and temperature of each supply range.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| read_access_full | at most 4.0 ns | 1.94 ns | ss, 1.08 V, 105 C | extracted column | met |
-| read_access_low | at most 14 ns | 2.93 ns | ss, 0.95 V, -40 C | extracted column | met |
-| write_time | at most 2.0 ns | 1.08 ns | ss, 1.08 V, 105 C | extracted column | met |
-| hold_snm | at least 120 mV | 315 mV | ff, 0.95 V, mean - 3 sigma of 40 | schematic | met |
-| write_margin | at least 60 mV | 203 mV | sf, 0.95 V, mean - 3 sigma of 40 | schematic | met |
-| standby_leakage | at most 100 nA | 16.3 nA | tt, 1.0 V, 25 C | extracted column | met |
-| cycle_energy | at most 4 pJ | 3.53 pJ | tt, 1.2 V | extracted column | met |
-| standby_leakage_hot (stretch) | at most 1000 nA | 1908 nA | ff, 1.0 V, 105 C | extracted column | missed, pending |
-| wwl_driver_optimum (stretch) | at most 1.05 | 1.0023 | tt | schematic | met |
-| function_typical | 0 wrong bits | 0 | tt | extracted column | met |
-| function_corners | 0 wrong bits | 0 | tt, ss, ff, sf, fs | extracted column | met |
-| decoder_one_hot | 0 wrong lines | 0 | tt, ss, ff, sf, fs | schematic | met |
-| read_overlap | at most 400 ps | 181 ps | ss, 1.08 V, -40 C | extracted column | met |
-| read_dip | at most 10 % of vdd | 0.0033 % | ff, 1.32 V, 105 C | extracted column | met |
-| column_read_delay | at most 2.25 ns | 1.85 ns | ss, 0.95 V, -40 C, worst of 10 samples | extracted column | met |
-| column_area (reported) | none | 305.0 um2 | 5.615 x 53.72 um bounding box | drawn column | measured |
-| model_agreement | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | model against extracted column | met |
-| model_agreement_slow | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | model against extracted column | met |
+| read_access_full | at most 4.0 ns | 2.21 ns | ss, 1.08 V, 105 C | leaves extracted | met |
+| macro_read_access | at most 4.0 ns | 2.18 ns | ss, 1.08 V, 105 C | whole macro extracted | met |
+| read_access_low | at most 14 ns | 3.41 ns | ss, 0.95 V, -40 C | leaves extracted | met |
+| write_time | at most 2.0 ns | 1.16 ns | ss, 1.08 V, 105 C | leaves extracted | met |
+| hold_snm | at least 120 mV | 315 mV | ff, 0.95 V, mean - 3 sigma of 40 | schematic bit cell | met |
+| write_margin | at least 60 mV | 203 mV | sf, 0.95 V, mean - 3 sigma of 40 | schematic bit cell | met |
+| standby_leakage | at most 100 nA | 15.2 nA | tt, 1.0 V, 25 C | leaves extracted | met |
+| cycle_energy | at most 4 pJ | 3.78 pJ | tt, 1.2 V | leaves extracted | met |
+| standby_leakage_hot (stretch) | at most 1000 nA | 1988 nA | ff, 1.0 V, 105 C | leaves extracted | missed, pending |
+| wwl_driver_optimum (stretch) | at most 1.05 | 1.0000 | tt | schematic rowdec, extracted wwl load | met |
+| function_typical | 0 wrong bits | 0 | tt | leaves extracted | met |
+| function_corners | 0 wrong bits | 0 | tt, ss, ff, sf, fs | leaves extracted | met |
+| decoder_one_hot | 0 wrong lines | 0 | tt, ss, ff, sf, fs | leaves extracted | met |
+| read_overlap | at most 400 ps | 184 ps | ss, 1.08 V, -40 C | leaves extracted | met |
+| read_dip | at most 10 % of vdd | 0.0019 % | ff, 1.32 V, 105 C | leaves extracted | met |
+| model_agreement | at most 15 % | 3.45 % | tt, 1.2 V, 25 C | model against leaves extracted | met |
+| model_agreement_slow | at most 15 % | 2.77 % | ss, 1.08 V, 105 C | model against leaves extracted | met |
 | model_patterns | 0 wrong reads | 0 | tt | model | met |
-| model_params_current | at most 1 ps | 0.0 ps | tt, ss, ff | model | met |
-| model_params_current_slow | at most 1 ps | 0.0 ps | ss, both ranges, -40 and 105 C | model | met |
+| model_params_current | at most 1 ps | 0.3 ps | ff | model | met |
+| model_params_current_slow | at most 1 ps | 0.1 ps | ss, both ranges, -40 and 105 C | model | met |
+| sram16x16.area_um2 (reported) | none | 8829.2 um2 | 131.435 x 67.13 um bounding box | drawn macro | measured |
+
+Each drawn leaf also has its own configuration and row, on the leaf's
+extraction alone, at the corner where its stage is slowest; the limits and
+their reasons are in each `signoff/LEAF.toml`:
+
+| Row | Configuration | Limit | Figure | Where |
+|---|---|---|---|---|
+| column_read_delay | signoff/column.toml | at most 2.25 ns | 1.96 ns | ss, 0.95 V, -40 C, worst of 10 samples |
+| rowdec_rwl_delay | signoff/rowdec.toml | at most 1.00 ns | 0.975 ns | ss, 0.95 V, -40 C |
+| write_drv_data_hold | signoff/write_drv.toml | at least 345 ps | 479 ps | ff, 1.32 V, 105 C |
+| addr_buf_delay | signoff/addr_buf.toml | at most 500 ps | 218 ps | ss, 0.95 V, -40 C |
+| strobe_rd_delay | signoff/strobe_rd.toml | at most 450 ps | 372 ps | ss, 0.95 V, -40 C |
+| strobe_wr_fall | signoff/strobe_wr.toml | at most 250 ps | 166 ps | ss, 0.95 V, -40 C |
+
+Read access at ss, 1.08 V is 2.21 ns (105 C) in the models configuration
+and 2.18 ns (105 C) and 2.16 ns (-40 C) on the whole extraction. Cycle
+energy at tt, 1.2 V is 3.78 pJ in the models configuration (the row
+above) and 3.901 pJ on the whole extraction, from a recorded run of
+`benches/macro_energy.sp` (`signoff sim signoff/macro.toml macro_energy
+--corner tt`, run by hand on commit 99320f4, not part of CI), so the top-level
+wires as drawn cost about 0.12 pJ more than their estimates; `doc/budget.md`
+gives the split by block family. The models configuration still prints
+column_area, the drawn column's 326.5 um2, which sram16x16.area_um2 replaces
+as the reported area.
 
 decoder_one_hot, read_overlap, read_dip, model_params_current and
 model_params_current_slow are the project's own rows.
@@ -102,26 +135,28 @@ open together on an address change under rd (a gate is open while rwl is
 above vdd/2 or rwl_b below it). Its 400 ps limit stays below the read
 buffer's 0.55 ns at ss, 1.08 V, -40 C (`doc/budget.md`), so a contention on
 rbl there cannot reach bit_out as a full pulse, and read_dip shows what does
-reach bit_out at every corner. column_read_delay is the row
-of `signoff/column.toml`, from rwl rising to bit_out on the column alone
-with 10 fixed-seed mismatch samples.
+reach bit_out at every corner.
 
 The read bench also prints the read-off time, from rd falling to bit_out
-below 10 % of vdd: at most 2.23 ns at ss, 1.08 V (105 C) and 3.04 ns at
+below 10 % of vdd: at most 2.44 ns at ss, 1.08 V (105 C) and 3.44 ns at
 ss, 0.95 V (-40 C) in the same run. A read of zeros started 1 ns after a
 read of ones is among the read bench's cases and stays inside the access
 figures above. A run of the read bench at ss, -40 C with a 20 ps largest
 step in place of 200 ps gave access figures within 0.5 % (see
-`doc/design_review.rst`, R4).
+`doc/design_review.rst`, R4); that run predates the drawn periphery.
+
+model_params_current reads 0.3 ps because the address and strobe buffers'
+input pads were redrawn after `make model` last ran; the committed sets
+are within that of a fresh fit.
 
 The function bench is the longest run of CI. Each corner ran on one
 thread, while the rest of CI shared the 8 cores:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| function bench, ngspice elapsed | 709 s | 700 s | 665 s | 687 s | 681 s |
+| function bench, ngspice elapsed | 903 s | 890 s | 855 s | 825 s | 818 s |
 
-Its time-out of 45 minutes is more than three times the slowest of these.
+Its time-out of 50 minutes is more than three times the slowest of these.
 Open items and their reasons are listed in `signoff/pending`.
 
 ## Layout
@@ -234,7 +269,7 @@ written by the same fit and are not compared in CI. The fault
 `columns_rd_n_on_rd_i` wires every column's rd_n pin to rd_i in the top
 level, which the slice does not read: the keepers then fight each read. It
 moves the whole macro's read and not the model, so model_agreement_slow
-catches it: in the run named under Results it gave @FAULT@ at the
+catches it: in the run named under Results it gave 34.7 to 74.0 % at the
 four points of that row.
 
 ## What the checks cover
@@ -259,8 +294,8 @@ machine. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `signoff/pending`.
 
 ```
-make sim-short  # writes and reads four words at typical, about @SIMSHORT@ on one core
-make sim        # writes and reads the checkerboard at typical, about @SIM@ on one core
+make sim-short  # writes and reads four words at typical, about 3 minutes on one core
+make sim        # writes and reads the checkerboard at typical, about 14 minutes on one core
 make test       # what CI runs: Tcl tests, rebuilt views, every drawn block, own rule check, every sign-off configuration, pending list
 ```
 
@@ -275,7 +310,7 @@ project's own LU.b and wide-metal check (`make rules`) followed by the six
 leaf configurations (`signoff/column.toml`, `rowdec.toml`, `write_drv.toml`,
 `addr_buf.toml`, `strobe_rd.toml`, `strobe_wr.toml`) on 1. It prints each
 lane's log once all have ended, and then the pending list. On 8 cores it
-took @CIWALL@ in the run named under Results; on 2 cores expect about three
+took 23 min 22 s in the run named under Results; on 2 cores expect about three
 times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`

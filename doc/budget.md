@@ -181,7 +181,7 @@ Each row names the run that gave it.
 | column 6.015 um wide, rwl_b nand2 on sel and rd_i | 1.663 | 0.608 | 0.688 | 0.979 | 3.939 | 3.992 | energy_split and macro_energy at tt |
 | rwl_b inverter from a unit nor2 of sel_n and rd_n | 1.652 | 0.574 | 0.583 | 0.974 | 3.784 | 3.901 | signoff sim signoff/sram16x16.toml energy_split --corner tt; signoff sim signoff/macro.toml macro_energy --corner tt |
 
-energy.sp on the models configuration gives 3.784 pJ for the last design, the same as the sum of the split (signoff sim signoff/sram16x16.toml energy --corner tt). The whole extraction takes 0.117 pJ more, the coupling and wire of the top level that the estimates of ip/wires.spi leave out.
+The last row's runs were made on commit 99320f4, where they give the same figures. energy.sp on the models configuration gives 3.784 pJ for the last design, the same as the sum of the split (signoff sim signoff/sram16x16.toml energy --corner tt). The whole extraction takes 0.117 pJ more, the coupling and wire of the top level that the estimates of ip/wires.spi leave out.
 
 rd_i carried 233.55 fF (ip/sizes.spi, read strobe load) while every row's rwl_b nand2 hung on it, and it swings twice in each read. rwl_b is now the output of an inverter driven by a nor2 of sel_n and rd_n, so rd_i carries only the 16 read gates and its bus, 57.20 fF. The nor2 stays at unit drive: sized for its own least delay it loaded the nand4's sel_n enough to take the drawn row decoder over its rwl limit (doc/failures.md). The strobe buffers' share fell from 0.688 to 0.583 pJ and the decoder's from 0.608 to 0.574 pJ.
 

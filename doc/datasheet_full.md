@@ -130,7 +130,7 @@ wr's fall at once.
 The sign-off fits the model again and compares the fit with the committed
 set of the same point: model_params_current at tt 25 C, ss -40 C and ff
 105 C, and model_params_current_slow at ss -40 C and 105 C. In the CI run
-named below, the largest difference was 0 ps. The other sets of this range
+named below, the largest difference was 0.3 ps. The other sets of this range
 are written by the same fit and are not compared in CI.
 
 ## Sign-off figures
@@ -138,7 +138,7 @@ are written by the same fit and are not compared in CI.
 The sign-off simulates the macro at the specification's corners and judges
 each row against the specification's limit. The rows that bind this range
 are given below, each with its worst figure and where it was found. They
-come from the CI run of commit 6a6655c on 2026-12-24, whose
+come from the CI run of commit 99320f4 on 2026-12-25, whose
 `spec/values.csv` files are copied in `doc/results/`.
 
 The Measures column is the row's own description, and the Netlist column is
@@ -152,21 +152,21 @@ and take mean - 3 sigma of 40 fixed-seed mismatch samples.
 
 | Row | Measures | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|---|
-| read_access_full | read access, 1.08 V, slow, both temperature ends, extracted column | at most 4.0 ns | 1.94 ns | ss, 1.08 V, 105 C | schematic |
-| write_time | address to cell node flip, 1.08 V, slow, both temperature ends, extracted column | at most 2.0 ns | 1.08 ns | ss, 1.08 V, 105 C | schematic |
+| read_access_full | read access, 1.08 V, slow, both temperature ends, extracted column | at most 4.0 ns | 2.21 ns | ss, 1.08 V, 105 C | schematic |
+| write_time | address to cell node flip, 1.08 V, slow, both temperature ends, extracted column | at most 2.0 ns | 1.16 ns | ss, 1.08 V, 105 C | schematic |
 | hold_snm | hold static noise margin at 0.95 V, mean - 3 sigma of 40 samples, schematic | at least 120 mV | 315 mV | ff, 0.95 V, 105 C, 3sigma of 40 samples | schematic |
 | write_margin | VDD minus the word-line voltage that flips the cell, 0.95 V, mean - 3 sigma of 40 samples, schematic | at least 60 mV | 203 mV | sf, 0.95 V, -40 C, 3sigma of 40 samples | schematic |
-| standby_leakage | whole macro, 1.0 V, checkerboard stored, transistors | at most 100 nA | 16.3 nA | tt, 1.0 V, 25 C | schematic |
-| standby_leakage_hot | whole macro, 1.0 V, fast, 105 C, checkerboard stored, transistors | at most 1000 nA (stretch) | 1908 nA | ff, 1.0 V, 105 C | schematic |
-| cycle_energy | one read plus one write with every bit toggling, transistors | at most 4.0 pJ | 3.53 pJ | tt, 1.2 V, 25 C | schematic |
-| model_agreement | model read access against the transistors with the extracted column, absolute difference | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | schematic |
-| model_agreement_slow | model read access against the transistors with the extracted column, slow, both ranges, both temperature ends | at most 15 % | 2.81 % | ss, 1.08 V, -40 C | schematic |
-| model_patterns | the timed model runs the long checkerboard and march patterns, wrong reads counted | at most 0 | 0 | tt, 1.2 V, 25 C | schematic |
-| model_params_current | largest difference between a committed parameter set and the model bench's own fit at the same point | at most 1 ps | 0 ps | tt, 1.2 V, 25 C | schematic |
-| model_params_current_slow | largest difference between a committed parameter set and the model bench's own fit at the same point, slow, both ranges | at most 1 ps | 0 ps | ss, 1.08 V, -40 C | schematic |
+| standby_leakage | whole macro, 1.0 V, checkerboard stored, transistors | at most 100 nA | 15.2 nA | tt, 1.0 V, 25 C | schematic |
+| standby_leakage_hot | whole macro, 1.0 V, fast, 105 C, checkerboard stored, transistors | at most 1000 nA (stretch) | 1988 nA | ff, 1.0 V, 105 C | schematic |
+| cycle_energy | one read plus one write with every bit toggling, transistors | at most 4.0 pJ | 3.78 pJ | tt, 1.2 V, 25 C | schematic |
+| model_agreement | model read access against the transistors with the extracted column, absolute difference | at most 15 % | 3.45 % | tt, 1.2 V, 25 C | configured |
+| model_agreement_slow | model read access against the transistors with the extracted column, slow, both ranges, both temperature ends | at most 15 % | 2.77 % | ss, 1.08 V, 105 C | configured |
+| model_patterns | the timed model runs the long checkerboard and march patterns, wrong reads counted | at most 0 | 0 | tt, 1.2 V, 25 C | configured |
+| model_params_current | largest difference between a committed parameter set and the model bench's own fit at the same point | at most 1 ps | 0.3 ps | ff, 1.32 V, 105 C | configured |
+| model_params_current_slow | largest difference between a committed parameter set and the model bench's own fit at the same point, slow, both ranges | at most 1 ps | 0.1 ps | ss, 1.08 V, -40 C | configured |
 
 The standby current at 105 C misses its stretch limit. standby_leakage_hot
-is 1908 nA at ff, 1.0 V, 105 C, against its stretch limit of at most
+is 1988 nA at ff, 1.0 V, 105 C, against its stretch limit of at most
 1000 nA, and the row is listed as open in `signoff/pending`. The standby
 current at 25 C is the standby_leakage row above.
 
@@ -237,7 +237,7 @@ the left. The README names the runs that drew these plots.
 
 ## Area
 
-The drawn column's bounding box is 305 um2 (column_area, from the CI run
+The drawn column's bounding box is 327 um2 (column_area, from the CI run
 above). The macro itself has not been drawn yet, so its area is estimated
 from device counts. The counts below are taken from the netlists in `ip/`:
 
@@ -251,9 +251,9 @@ from device counts. The counts below are taken from the netlists in `ip/`:
 | write driver | 16 | 26 | 416 |
 | whole macro |  |  | 3560 |
 
-At the column's own density of 1.827 um2 per device (305 um2 over 167
-devices), the periphery's 888 devices take about 1622 um2. With 16 columns
-placed side by side (4880 um2), the macro takes about 6502 um2. This is an
+At the column's own density of 1.955 um2 per device (327 um2 over 167
+devices), the periphery's 888 devices take about 1736 um2. With 16 columns
+placed side by side (5224 um2), the macro takes about 6961 um2. This is an
 estimate, not a drawn layout, and it leaves out the wiring between the
 blocks.
 
@@ -262,5 +262,5 @@ blocks.
 | Figures | Source |
 |---|---|
 | timing table | the model's parameter sets in `model/params`, fitted from block simulations with the extracted column |
-| sign-off figures and column area | the CI run of commit 6a6655c on 2026-12-24, 22 min 20 s of wall time, `doc/results/` |
+| sign-off figures and column area | the CI run of commit 99320f4 on 2026-12-25, 23 min 22 s of wall time, `doc/results/` |
 | device counts | the netlists in `ip/` |
