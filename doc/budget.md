@@ -194,7 +194,7 @@ Read access at ss, 1.08 V, 105 C, before and after the rd_i cut:
 | rwl_b nand2 on sel and rd_i | 2.184 | 2.144 | signoff sim signoff/sram16x16.toml read; signoff run signoff/macro.toml |
 | rwl_b from a unit nor2 of sel_n and rd_n | 2.210 | 2.185 | the same runs |
 
-The read is 26 to 41 ps slower, because rwl_b now follows rd_n through a unit nor2 and an inverter where it followed rd_i through one nand2. The whole extraction reads in 2.159 ns at -40 C. Both stay far inside the specification's 4.0 ns.
+The read is 26 to 41 ps slower, because rwl_b now follows rd_n through a unit nor2 and an inverter where it followed rd_i through one nand2. The whole extraction reads in 2.163 ns at -40 C in the CI run of commit 99320f4 (doc/results/macro_values.csv). Both stay far inside the specification's 4.0 ns.
 
 ### Row decoder alone
 
