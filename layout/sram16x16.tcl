@@ -115,10 +115,13 @@ foreach segment [segments] {
     }
 }
 
-# left block outputs onto their bus lines
+# left block outputs onto their bus lines, each via's y kept by net
+set pads {}
 foreach {cell r pin outputs} $floorplan::left {
     foreach {net track} $outputs {
-        via1 [bus_x $net] [expr {$y0 + [row_y $r $track]}] h
+        set y [expr {$y0 + [row_y $r $track]}]
+        via1 [bus_x $net] $y h
+        dict lappend pads $net $y
     }
 }
 
@@ -127,25 +130,15 @@ foreach {cell r pin outputs} $floorplan::left {
 for {set r 0} {$r < $words} {incr r} {
     foreach {pin track} $floorplan::rowdec_inputs {
         set net [expr {$pin in {wr_i rd_i rd_n} ? $pin : [row_input $r [string index $pin 1]]}]
-        via2 [bus_x $net] [expr {$y0 + [row_y $r $track]}] h
+        set y [expr {$y0 + [row_y $r $track]}]
+        via2 [bus_x $net] $y h
+        dict lappend pads $net $y
     }
 }
 
 # Two via pads on one bus line closer than a space apart (strobe_wr's wr_i
 # output and row 9's wr_i input, 0.21 um) would leave a notch between
 # them on Metal2 (M2.b), so such pairs get one pad across both.
-set pads {}
-foreach {cell r pin outputs} $floorplan::left {
-    foreach {net track} $outputs {
-        dict lappend pads $net [expr {$y0 + [row_y $r $track]}]
-    }
-}
-for {set r 0} {$r < $words} {incr r} {
-    foreach {pin track} $floorplan::rowdec_inputs {
-        set net [expr {$pin in {wr_i rd_i rd_n} ? $pin : [row_input $r [string index $pin 1]]}]
-        dict lappend pads $net [expr {$y0 + [row_y $r $track]}]
-    }
-}
 dict for {net ys} $pads {
     set ys [lsort -real $ys]
     foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {

@@ -198,8 +198,8 @@ proc gen_sizes::gate_table {caps} {
     # g = (s C) / (s_inv C_inv), by delay slope against load
     # Macro pins are taken as driven by the kit's sg13g2_buf_2, as in every
     # testbench. Its output stage is two sg13g2_inv_1, so pin paths start there.
-    # The rwl_b nor2 is sized on the path from the nand4, so its effort and
-    # capacitance are those of its sel_n pin.
+    # The rwl_b nor2 stays at unit drive; its effort and capacitance are
+    # those of its sel_n pin, the one that loads the nand4.
     set reference [expr {$s_inv * $c_inv}]
     return [dict create \
         inv    [dict create g 1.0 c $c_inv] \

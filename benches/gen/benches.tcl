@@ -128,11 +128,11 @@ proc fixture {} {
 # instances. The macro configuration simulates the whole macro flat, so
 # there the column's instance joins the name too (xcol0_xc5_q).
 set flat 0
+proc column_net {column net} {
+    return [expr {$::flat ? "xdut.xcol${column}_$net" : "xdut.xcol$column.$net"}]
+}
 proc cell_node {column row node} {
-    if {$::flat} {
-        return "xdut.xcol${column}_xc${row}_$node"
-    }
-    return "xdut.xcol$column.xc${row}_$node"
+    return [column_net $column xc${row}_$node]
 }
 
 # Read the stored q of one cell per column back at time zero, so that a
@@ -161,7 +161,7 @@ proc rest_rbl {} {
     global bits
     set lines {}
     for {set c 0} {$c < $bits} {incr c} {
-        lappend lines ".ic v([expr {$::flat ? "xdut.xcol${c}_rbl" : "xdut.xcol$c.rbl"}])=0"
+        lappend lines ".ic v([column_net $c rbl])=0"
     }
     return $lines
 }
