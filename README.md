@@ -156,7 +156,7 @@ thread, while the rest of CI shared the 8 cores:
 |---|---|---|---|---|---|
 | function bench, ngspice elapsed | 903 s | 890 s | 855 s | 825 s | 818 s |
 
-Its time-out of 50 minutes is more than three times the slowest of these.
+Its time-out of 60 minutes is more than three times the slowest of these, and of the 1003 s at tt of a later CI run (commit 9059f93) on the same machine.
 Open items and their reasons are listed in `signoff/pending`.
 
 ## Layout
@@ -310,8 +310,9 @@ project's own LU.b and wide-metal check (`make rules`) followed by the six
 leaf configurations (`signoff/column.toml`, `rowdec.toml`, `write_drv.toml`,
 `addr_buf.toml`, `strobe_rd.toml`, `strobe_wr.toml`) on 1. It prints each
 lane's log once all have ended, and then the pending list. On 8 cores it
-took 23 min 22 s in the run named under Results; on 2 cores expect about three
-times that.
+took 23 min 22 s in the run named under Results, and from 24 min 35 s to
+25 min 55 s in three later runs on the same machine; on 2 cores expect
+about three times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`
 (the decoder and the top level), `make benches` (the whole-macro decks),
