@@ -8,7 +8,7 @@ LEAF_CONFIGS := signoff/column.toml signoff/rowdec.toml signoff/write_drv.toml \
 	signoff/addr_buf.toml signoff/strobe_rd.toml signoff/strobe_wr.toml
 CONFIGS := $(CONFIG) signoff/macro.toml $(LEAF_CONFIGS)
 
-.PHONY: all sizes netlist benches generated rebuilt leaves layout tests test sim sim-short signoff sweep model rules plots plot-runs plot-draw clean
+.PHONY: all sizes netlist benches march generated rebuilt leaves layout tests test sim sim-short sim-march bist flow signoff sweep model rules plots plot-runs plot-draw clean
 
 all: generated
 
@@ -22,7 +22,11 @@ netlist:
 benches:
 	$(TCLSH) benches/gen/benches.tcl benches
 
-generated: sizes netlist benches
+# March C- decks, replayed from an Icarus run of the self-test
+march:
+	$(TCLSH) benches/gen/march.tcl benches
+
+generated: sizes netlist benches march
 
 # rebuild the generated views under build/, where the sign-off compares them
 rebuilt:
@@ -30,6 +34,7 @@ rebuilt:
 	$(TCLSH) sizing/gen_sizes.tcl -out build/sizes/sizes.spi
 	$(TCLSH) ip/gen/sram16x16.tcl build/gen
 	$(TCLSH) benches/gen/benches.tcl build/gen/benches
+	$(TCLSH) benches/gen/march.tcl build/gen/benches
 	$(TCLSH) doc/datasheet.tcl build/doc
 
 # Draw the leaves, and then the macro from them, into build/layout. Magic
@@ -96,6 +101,22 @@ sim:
 
 sim-short:
 	$(TCLSH) benches/sim.tcl $(CONFIG) short tt build/sim/short
+
+# the self-test's March C- on the whole macro, both runs at once on one core
+# each (one to two hours)
+sim-march: layout
+	mkdir -p build/sim; \
+	signoff sim $(CONFIG) march_full --corner tt -j 1 --out build/sim/march_full >build/sim/march_full.log 2>&1 & full=$$!; \
+	signoff sim $(CONFIG) march_low --corner ss --at vdd=0.95 --at temp=-40 -j 1 --out build/sim/march_low >build/sim/march_low.log 2>&1 & low=$$!; \
+	status=0; wait $$full || status=1; wait $$low || status=1; \
+	cat build/sim/march_full.log build/sim/march_low.log; exit $$status
+
+# the self-test's Icarus bench, and its flow
+bist:
+	signoff sim $(CONFIG) bist
+
+flow:
+	signoff sim $(CONFIG) flow
 
 signoff: rebuilt layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status

@@ -747,18 +747,21 @@ proc energy_word {word} {
     return [expr {$word == 3 ? 0 : [checkerboard $word]}]
 }
 
-set every_word {}
-for {set w 0} {$w < $words} {incr w} { lappend every_word $w }
-function_bench function "sram16x16 function bench" $every_word {checkerboard inverse}
-function_bench short "sram16x16 short function bench" {0 5 10 15} {checkerboard}
-onehot_bench
-read_bench
-write_bench
-leakage_bench
-energy_bench
-energy_bench 1
+# Write every deck when run, and only the helpers when sourced
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set every_word {}
+    for {set w 0} {$w < $words} {incr w} { lappend every_word $w }
+    function_bench function "sram16x16 function bench" $every_word {checkerboard inverse}
+    function_bench short "sram16x16 short function bench" {0 5 10 15} {checkerboard}
+    onehot_bench
+    read_bench
+    write_bench
+    leakage_bench
+    energy_bench
+    energy_bench 1
 
-# the read and energy benches again for the whole macro's flat extraction
-set flat 1
-read_bench
-energy_bench
+    # the read and energy benches again for the whole macro's flat extraction
+    set flat 1
+    read_bench
+    energy_bench
+}
