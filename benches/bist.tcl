@@ -48,24 +48,8 @@ set misses {}
 
 set clocks {5000 "full-speed" 10000 "low-power"}
 
-# Run a program in a case folder with its output in a log
-proc run {folder log args} {
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$args >& $log} message]
-    cd $here
-    if {$status} {
-        fail "[lindex $args 0] failed ($message); see [file join $folder $log]"
-    }
-    return [read_text [file join $folder $log]]
-}
-
 # tools and inputs
-foreach tool {iverilog vvp patch} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
+need_tools {iverilog vvp patch}
 set folder [environment SIGNOFF_DIR]
 set pdk_root [environment PDK_ROOT]
 set kit [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
@@ -104,10 +88,10 @@ dict for {name case} $cases {
     file copy $model [file join $case_folder model sram16x16.sv]
     set patch [dict get $case patch]
     if {$patch ne ""} {
-        run $case_folder patch.log patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch \
+        run_in $case_folder patch.log patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch \
             -i [file join $benches faults $patch]
     }
-    run $case_folder compile.log iverilog -g2012 -o march.vvp -s march_tb $params \
+    run_in $case_folder compile.log iverilog -g2012 -o march.vvp -s march_tb $params \
         [file join $case_folder model sram16x16.sv] {*}$cells $rtl [file join $benches march_tb.sv]
 
     set expect [expr {[dict exists $misses $name] ? "missed" : [dict get $case expect]}]
@@ -122,7 +106,7 @@ dict for {name case} $cases {
     }
     foreach {period clock} $clocks {
         set log march_$period.log
-        set output [run $case_folder $log vvp -n march.vvp +period_ps=$period]
+        set output [run_in $case_folder $log vvp -n march.vvp +period_ps=$period]
         if {[catch {bist::march_result $output [file join $case_folder $log]} result]} {
             fail $result
         }
@@ -153,8 +137,8 @@ if {[dict size $misses] == 0} {
 set reset_folder [file join $folder reset]
 file delete -force $reset_folder
 file mkdir $reset_folder
-run $reset_folder compile.log iverilog -g2012 -o reset.vvp -s reset_tb {*}$cells $rtl [file join $benches reset_tb.sv]
-set output [run $reset_folder reset.log vvp -n reset.vvp]
+run_in $reset_folder compile.log iverilog -g2012 -o reset.vvp -s reset_tb {*}$cells $rtl [file join $benches reset_tb.sv]
+set output [run_in $reset_folder reset.log vvp -n reset.vvp]
 if {[catch {bist::reset_unknowns $output [file join $reset_folder reset.log]} reset]} {
     fail $reset
 }
@@ -165,9 +149,9 @@ puts "reset: $low unknown output bits with test low, $high with test high"
 set user_folder [file join $folder user]
 file delete -force $user_folder
 file mkdir $user_folder
-run $user_folder compile.log iverilog -g2012 -o user.vvp -s user_tb $params $model {*}$cells $rtl \
+run_in $user_folder compile.log iverilog -g2012 -o user.vvp -s user_tb $params $model {*}$cells $rtl \
     [file join $benches user_tb.sv]
-set output [run $user_folder user.log vvp -n user.vvp]
+set output [run_in $user_folder user.log vvp -n user.vvp]
 if {[catch {bist::user_result $output [file join $user_folder user.log]} user]} {
     fail $user
 }

@@ -1,7 +1,7 @@
 # command bench helpers
 
 namespace eval command {
-    namespace export fail read_text environment kit_models
+    namespace export fail read_text environment kit_models run_in need_tools
     variable name bench
 }
 
@@ -35,4 +35,25 @@ proc command::kit_models {folder pdk_root} {
     puts $channel "set num_threads=1"
     close $channel
     set ::env(PDK) ihp-sg13g2
+}
+
+# Run a program in a folder with its output in a log; any failure stops
+# the bench
+proc command::run_in {folder log args} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$args >& $log} message]
+    cd $here
+    if {$status} {
+        fail "[lindex $args 0] failed ($message); see [file join $folder $log]"
+    }
+    return [read_text [file join $folder $log]]
+}
+
+proc command::need_tools {tools} {
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
 }

@@ -19,25 +19,13 @@ proc write_text {path text} {
     close $channel
 }
 
-# Run a program in the run folder with its output in a log; any failure
-# stops the bench
+# Run a program in the run folder with its output in a log
 proc run {log args} {
     global folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$args >& $log} message]
-    cd $here
-    if {$status} {
-        fail "[lindex $args 0] failed ($message); see [file join $folder $log]"
-    }
-    return [read_text [file join $folder $log]]
+    return [run_in $folder $log {*}$args]
 }
 
-foreach tool {ngspice iverilog vvp} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
+need_tools {ngspice iverilog vvp}
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]

@@ -45,6 +45,14 @@ set binding {
         macro model_patterns all
         macro model_params_current range
         macro model_params_current_slow range
+        macro bist_verdicts all
+        macro bist_reset all
+        macro bist_user all
+        macro flow_routing all
+        macro flow_slack_slow_setup all
+        macro flow_slack_slow_hold all
+        macro flow_slack_fast_setup all
+        macro flow_slack_fast_hold all
     }
     low {
         macro read_access_low all
@@ -57,8 +65,17 @@ set binding {
         macro model_agreement_slow range
         macro model_patterns all
         macro model_params_current_slow range
+        macro bist_verdicts all
+        macro bist_reset all
+        macro bist_user all
+        macro flow_routing all
+        macro flow_slack_low_setup all
+        macro flow_slack_low_hold all
     }
 }
+
+# self-test clock period of each range (ns), as flow/bist/constraint.sdc names it
+set bist_periods {full 5.0 low 10.0}
 
 # blocks of the periphery, as named in the netlists
 set periphery {
@@ -265,6 +282,26 @@ if {[catch {
             lappend drifts [figure macro model_params_current $low $high]
         }
         dict set values drift_figure [datasheet::figure_words [datasheet::worst $drifts max]]
+
+        # self-test, from the flow's and its bench's figures
+        set period [dict get $bist_periods $range]
+        set cycles [dict get [figure macro bist_cycles] value]
+        dict set values bist_period "[datasheet::number $period] ns"
+        dict set values bist_cycles [format %.0f $cycles]
+        dict set values bist_time [format "%.2f us" [expr {$cycles * $period / 1000.0}]]
+        set added [expr {[dict get [figure macro flow_pass_largest_slow] value] + [dict get [figure macro flow_bit_out_largest_slow] value]}]
+        if {$range eq "full"} {
+            set spread [datasheet::worst [list [figure macro flow_pass_spread_slow] [figure macro flow_pass_spread_fast]] max]
+            dict set values bist_user_where "the larger of the slow and fast corners, 5 % derate"
+        } else {
+            set derate [dict get [figure macro flow_low_derate] value]
+            set spread [figure macro flow_pass_spread_low]
+            set added [expr {$added * $derate}]
+            dict set values bist_derate [format %.2f [expr {1.05 * $derate}]]
+            dict set values bist_user_where "slow corner with the cell derate above"
+        }
+        dict set values bist_user_setup [format "%.2f ns" [dict get $spread value]]
+        dict set values bist_user_added [format "%.2f ns" $added]
 
         # fill and write
         set text [datasheet::reflow [datasheet::fill $template $values $range doc/datasheet.md.in] 76]

@@ -352,10 +352,17 @@ Review of the plan to draw the whole macro
        time zero, so a name that the extraction lacks stops ngspice.
      - macro_read_access (signoff/macro.toml), stored_errors printed
    * - 21
-     - The self-test's low-power clock is not timed by any Liberty corner.
+     - The self-test runs on the macro's supply down to 0.95 V, but the
+       kit's standard-cell Liberty stops at 1.08 V, so its low-power clock
+       is timed by no corner.
      - a case no check reaches
-     - Not built: the March C- self-test is later work.
-     - listed in signoff/pending (self_test)
+     - The flow bench measures each cell type of the routed self-test in
+       ngspice at ss, 0.95 V, -40 C and at the Liberty's slow corner (ss,
+       1.08 V, 125 C), and times the routed design at the slow Liberty
+       with a 10 ns clock and the cell derate 1.05 times the largest ratio
+       (1.62, sg13g2_and4_1) late and 0.95 times the least early.
+     - flow_slack_low_setup and flow_slack_low_hold (benches/flow.tcl);
+       tests/flow.test
    * - 22
      - The new configurations in series would take CI past 30 minutes.
      - CI over its time
@@ -363,10 +370,16 @@ Review of the plan to draw the whole macro
      - CI wall time in the README
    * - 23
      - The self-test's pass-through paths could break the macro's 0 ns
-       address setup at the user's pins.
+       address setup at the user's pins, if wr passed through a faster
+       cell than addr.
      - breaks function
-     - Not built: the March C- self-test is later work.
-     - listed in signoff/pending (self_test)
+     - Every macro input passes through one sg13g2_mux2_1 instantiated in
+       the RTL, and the flow keeps those cells and their port buffers, so
+       the paths differ only by wire. The datasheets give setup and hold
+       at the user's pins as the paths' spread from the flow's timing.
+     - bist_user (user-mode writes and reads with addr, bit_in and wr
+       moving at one instant, around the model); flow_pass_cells; the
+       spread rows flow_pass_spread_slow, _fast and _low in the datasheets
 
 Findings while drawing the macro
 --------------------------------
@@ -437,3 +450,46 @@ Findings while drawing the macro
      - layout/sram16x16.tcl joins any two pads on one bus line that sit
        closer than a space apart.
      - signoff/macro.toml drc
+
+Findings while building the self-test
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The compare tested ``mismatch != 0``, which an X or Z read leaves
+       false in simulation. At a 3 ns clock with the slowest parameter set,
+       112 of 160 reads were X and the self-test still passed.
+     - a case no check reaches
+     - The compare uses ``!==``, read as ``!=`` by synthesis, and the
+       bench's monitor checks every sample independently of the self-test.
+     - bist_samples, bist_verdicts; fault bist_compare_drops_bit
+   * - S2
+     - The flow's resizer removed the bit_out buffers and resized some
+       pass-through muxes and port buffers and not others, which would
+       reopen finding 23 in the routed block.
+     - breaks function
+     - The flow keeps the port buffers, muxes and buffers of the
+       pass-through once placed, and fails on a wrong count.
+     - flow_pass_cells (flow.pass_cell_kinds = 1)
+   * - S3
+     - The first transistor decks moved the inputs 1.0 ns after each edge
+       and checked bit_out 0.3 ns before the sampling edge, which gives the
+       macro 3.7 ns at 5 ns. The self-test's constraints give it only 2.21
+       ns after the strobe reaches its pin, because the compare behind
+       mem_bit_out takes the rest of the period, so such a replay could
+       pass a macro that the routed logic samples wrong.
+     - measures the wrong thing
+     - The transistor decks move every input by the strobe budget (0.7 ns
+       at 5 ns, 1.4 ns at 10 ns) and check bit_out at the strobe budget plus
+       the read access (2.21 ns and 3.41 ns) after the edge that raised rd.
+     - march_full at tt and march_low at ss, 0.95 V, -40 C
+       (doc/crossings.md)
+

@@ -15,7 +15,8 @@ logical effort from capacitances that ngspice measures on the kit's own
 devices (sizing/), and that a size sweep then confirms the word-line driver.
 Every block is drawn in Magic from the kit's sg13_lv generators, and the
 macro is handed over as one cell, `sram16x16`, with its GDS and LEF
-(131.435 x 67.13 um).
+(131.435 x 67.13 um). A synthesizable March C- self-test, `sram16x16_bist`,
+is placed beside it on the chip (see Self-test).
 
 ## Block diagram
 
@@ -30,6 +31,14 @@ macro is handed over as one cell, `sram16x16`, with its GDS and LEF
  bit_in[c] --> write_drv x16 (delayed) --> wbl[c], wbl_b[c]
  column x16: 16 x bitcell on wbl, wbl_b, rbl
              read_buf: trip inverter, gated half-keeper, weak low keeper, output driver --> bit_out[c]
+```
+
+The self-test sits between the user and the macro:
+
+```
+ user addr, bit_in, wr, rd --> sram16x16_bist: sg13g2_mux2_1 on each (S = test) --> macro inputs
+ clk, rst_n, test, start   --> March C- sequencer -----------------------------/   (mux input A1)
+ user bit_out <-- sg13g2_buf_1 x16 <-- macro bit_out --> compare --> done, fail, fail_addr, fail_bit
 ```
 
 rwl_b, which opens the PMOS half of each cell's read transmission gate,
@@ -56,11 +65,13 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit 99320f4 on 2026-12-25, a
+The figures below come from the CI run of commit 34beeb1 on 2026-12-25, a
 fresh clone through `.ci/run` with an empty HOME and nothing beside it, on
-8 cores, which took 23 min 22 s of wall time and ended `SIGNOFF PASS` for
-every configuration: `signoff/sram16x16.toml`, `signoff/macro.toml` and the
-six leaf configurations. The missed stretch row standby_leakage_hot is
+8 cores, which took 26 min 2 s of wall time, while two whole-macro ngspice
+runs shared the machine, and ended `SIGNOFF PASS` for every configuration:
+`signoff/sram16x16.toml`, `signoff/macro.toml` and the six leaf
+configurations. Every figure of the macro that the run of commit 99320f4
+(23 min 22 s) gave is the same in it. The missed stretch row standby_leakage_hot is
 printed as a note and stays listed in `signoff/pending`.
 
 Two configurations simulate the whole macro:
@@ -103,6 +114,27 @@ every corner and temperature of each supply range.
 | model_params_current | at most 1 ps | 0.3 ps | ff | model | met |
 | model_params_current_slow | at most 1 ps | 0.1 ps | ss, both ranges, -40 and 105 C | model | met |
 | sram16x16.area_um2 (reported) | none | 8829.2 um2 | 131.435 x 67.13 um bounding box | drawn macro | measured |
+
+The self-test's rows, all in `signoff/sram16x16.toml` and the project's own,
+have no process corner of the macro's and are filed under tt:
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| bist_verdicts | 0 wrong verdicts | 0 | low_ss_m40 set, 5 and 10 ns clocks | model and RTL |
+| bist_samples | 0 wrong samples | 0 | the same | model and RTL |
+| bist_sequence | 0 departures from March C- | 0 | the same | model and RTL |
+| bist_reset | 0 unknown outputs | 0 | test low and high | RTL |
+| bist_user | 0 wrong reads or violations | 0 | low_ss_m40 set | model and RTL |
+| flow_routing | 0 violations | 0 | routed block | flow |
+| flow_slack_slow_setup, _hold | at least 0 ns | 0.047, 0.344 ns | slow Liberty, 5 ns, 5 % derate | routed block |
+| flow_slack_fast_setup, _hold | at least 0 ns | 0.430, 0.114 ns | fast Liberty, 5 ns, 5 % derate | routed block |
+| flow_slack_low_setup, _hold | at least 0 ns | 0.346, 0.254 ns | slow Liberty, 10 ns, cell derate 1.70 late, 1.03 early | routed block |
+| flow_pass_cells | at most 1 | 1 | 22 user-to-macro paths | routed block |
+
+The routed self-test has 510 cells on a 100 x 100 um core. Its setup slack
+at the slow corner is small because, at 5 ns, a read leaves the compare
+behind mem_bit_out what remains of the period after the strobe budget and
+the 2.21 ns read access.
 
 Each drawn leaf also has its own configuration and row, on the leaf's
 extraction alone, at the corner where its stage is slowest; the limits and
@@ -154,9 +186,9 @@ thread, while the rest of CI shared the 8 cores:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| function bench, ngspice elapsed | 903 s | 890 s | 855 s | 825 s | 818 s |
+| function bench, ngspice elapsed | 906 s | 925 s | 855 s | 856 s | 808 s |
 
-Its time-out of 60 minutes is more than three times the slowest of these, and of the 1003 s at tt of a later CI run (commit 9059f93) on the same machine.
+Its time-out of 60 minutes is more than three times the slowest of these, and of the 1003 s at tt of an earlier CI run (commit 9059f93) on the same machine. The flow bench took 2 min 31 s and the bist bench 2 s in the same run.
 Open items and their reasons are listed in `signoff/pending`.
 
 ## Layout
@@ -272,9 +304,54 @@ moves the whole macro's read and not the model, so model_agreement_slow
 catches it: in the run named under Results it gave 34.7 to 74.0 % at the
 four points of that row.
 
+## Self-test
+
+`rtl/sram16x16_bist.sv` is a synthesizable March C- self-test that you place
+beside the macro and clock from the chip. While test is low, the user's
+addr, bit_in, wr and rd pass through it to the macro and the macro's
+bit_out passes back. While test is high, a rising start runs March C- (up
+w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; down r0) over the 16
+words, on a solid background and then on a checkerboard, and done rises
+after 1120 clock periods with fail, fail_addr and fail_bit (the first
+failing read's word and lowest bit). The datasheets give its ports, the
+sequence and its clocks.
+
+| Mode | Clock | Strobes | Sample |
+|---|---|---|---|
+| full speed, 1.08 to 1.32 V | 5 ns | wr one period, rd two, address and data set a period ahead and held a period after | one period before rd falls |
+| low power, 0.95 to 1.05 V | 10 ns | the same | the same |
+
+Every macro input passes through one sg13g2_mux2_1, instantiated in the RTL,
+and every bit of bit_out through one sg13g2_buf_1, so the user's paths
+differ only by wire and the macro's 0 ns address setup holds at the user's
+pins up to the paths' spread, which the datasheets give.
+
+Two command benches of `signoff/sram16x16.toml` judge it, each with no
+process corner of the macro's:
+
+| Bench | What it does | Rows |
+|---|---|---|
+| bist (`benches/bist.tcl`) | runs the self-test in Icarus around the timed model at its slowest committed parameter set (low_ss_m40), at both clocks, on a clean model and on four copies with a planted memory fault (`benches/bist/faults/`: a bit stuck at one, a bit stuck at zero, a write to one word that inverts a bit of another, an address that also writes a second word), each against its first failing address and bit worked out by hand; a monitor checks every sample and the sequence at the macro's pins; a reset test checks every output after reset in both modes; user-mode writes and reads move addr, bit_in and wr at one instant | bist_verdicts, bist_samples, bist_sequence, bist_reset, bist_user |
+| flow (`benches/flow.tcl`) | takes the block through the kit's stock OpenROAD flow (`flow/bist/`, CORNERS = slow fast, 5 % derate, 5 ns clock), times the routed design at the slow and the fast Liberty alone, measures every cell type of the routed netlist in ngspice at ss, 0.95 V, -40 C against the Liberty's slow corner, and times the design at the slow Liberty with the 10 ns clock and that cell derate | flow_routing, flow_slack_slow_setup, _hold, flow_slack_fast_setup, _hold, flow_slack_low_setup, _hold, flow_pass_cells |
+
+The planted logic slip `bist_compare_drops_bit`
+(`tests/faults/bist_compare_drops_bit.patch`) declares the compare one bit
+short, so the bit-15 stuck-at-zero fault passes, and bist_verdicts catches
+it. No planted memory fault is missed, so the bench's list of misses is
+empty.
+
+Once, outside CI, `make sim-march` replays at the whole macro's pins the
+sequence that an Icarus run of the self-test records
+(`benches/march/record.sv`, written into `benches/march_full.sp` and
+`benches/march_low.sp` by `benches/gen/march.tcl`), at tt with the 5 ns clock
+and at ss, 0.95 V, -40 C with the 10 ns clock, on the models
+configuration's netlist with every drawn leaf extracted. The runs and their
+results are in `doc/crossings.md`.
+
 ## What the checks cover
 
-The macro contains no feedback amplifier and no self-biased block. The read
+The macro and its self-test contain no feedback amplifier and no
+self-biased block. The read
 path is static CMOS with keepers, and every bias point is a supply rail, so
 the stability and start-up checks of the specification do not apply. It
 uses no kit resistors or capacitors either, so the crossing of passives
@@ -287,8 +364,9 @@ CI and recorded in `doc/crossings.md`.
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice
 45, Magic 8.3, Icarus Verilog 13 (for the model), Tcl 8.6 with tcllib,
 netpbm (for the layout plot), gnuplot (Debian package gnuplot-nox, for the
-bench plots) and
-`signoff`, the project's sign-off tool, which must be installed on the
+bench plots), patch, OpenROAD, Yosys and KLayout with the kit's stock
+OpenROAD flow under `$FLOW_HOME` (default `/opt/orfs/flow`, for the
+self-test) and `signoff`, the project's sign-off tool, which must be installed on the
 machine. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -310,16 +388,20 @@ project's own LU.b and wide-metal check (`make rules`) followed by the six
 leaf configurations (`signoff/column.toml`, `rowdec.toml`, `write_drv.toml`,
 `addr_buf.toml`, `strobe_rd.toml`, `strobe_wr.toml`) on 1. It prints each
 lane's log once all have ended, and then the pending list. On 8 cores it
-took 23 min 22 s in the run named under Results, and from 24 min 35 s to
-25 min 55 s in three later runs on the same machine; on 2 cores expect
+took 26 min 2 s in the run named under Results, with the self-test's flow
+bench, and from 23 min 22 s to 25 min 55 s in four earlier runs without it
+on the same machine; on 2 cores expect
 about three times that.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`
 (the decoder and the top level), `make benches` (the whole-macro decks),
 `make leaves` (the six drawn leaves), `make layout` (the leaves and the
 macro), `make rules`, `make plots` and `make datasheets` (below), `make
-signoff`, `make sweep` (the wwl driver size sweep) and `make model` (the 18
-parameter sets of the timed model, 5 minutes on 8 cores).
+signoff`, `make sweep` (the wwl driver size sweep), `make model` (the 18
+parameter sets of the timed model, 5 minutes on 8 cores), `make bist` and
+`make flow` (the self-test's two benches alone, under a minute and about 3
+minutes on 2 cores), `make march` (the March C- decks) and `make sim-march`
+(both March C- runs on the transistors at once, on one core each).
 
 `make datasheets` writes `doc/datasheet_full.md` and `doc/datasheet_low.md`
 through `doc/datasheet.tcl` from `doc/datasheet.md.in`, the committed
@@ -348,8 +430,11 @@ simulating.
 | layout/ | one Magic Tcl script per drawn block from the kit's sg13_lv generators (`column.tcl`, `rowdec.tcl`, `write_drv.tcl`, `addr_buf.tcl`, `strobe_rd.tcl`, `strobe_wr.tcl`), with the shared helpers `draw.tcl` and `buffer.tcl`; `floorplan.tcl` and `sram16x16.tcl` assemble the macro and write its LEF; `rules.tcl` and `plot.tcl` read the GDS |
 | lib/ | the one reader of each shared input: device sizes and netlists (`netlist.tcl`), sign-off values (`values.tcl`), files (`files.tcl`) |
 | sizing/ | logical-effort library, capacitance deck and size generator |
-| benches/ | signoff decks; `function`, `short`, `onehot`, `read`, `write`, `leakage`, `energy`, `energy_split`, `macro_read` and `macro_energy` are generated by `benches/gen/benches.tcl`, `margins.sp`, `butterfly.sp`, `column.sp`, `keeper.sp` and the leaf benches (`rowdec.sp`, `write_drv.sp`, `addr_buf.sp`, `strobe_rd.sp`, `strobe_wr.sp`) are hand-written, `sweep.tcl` and `model.tcl` are command benches, `patterns.sv` is the model's pattern testbench, and `plots.tcl` draws the plots of `make plots` |
+| benches/ | signoff decks; `function`, `short`, `onehot`, `read`, `write`, `leakage`, `energy`, `energy_split`, `macro_read` and `macro_energy` are generated by `benches/gen/benches.tcl`, `margins.sp`, `butterfly.sp`, `column.sp`, `keeper.sp` and the leaf benches (`rowdec.sp`, `write_drv.sp`, `addr_buf.sp`, `strobe_rd.sp`, `strobe_wr.sp`) are hand-written, `march_full` and `march_low` are generated by `benches/gen/march.tcl` from a run of `benches/march/record.sv`, `sweep.tcl`, `model.tcl`, `bist.tcl` and `flow.tcl` are command benches, `patterns.sv` is the model's pattern testbench, and `plots.tcl` draws the plots of `make plots` |
+| benches/bist/ | the self-test's Icarus testbenches (`march_tb.sv`, `reset_tb.sv`, `user_tb.sv`) and the planted memory faults that the bist bench applies to copies of the model (`faults/`) |
 | benches/blocks/ | block benches run by hand outside CI |
+| rtl/ | the March C- self-test, `sram16x16_bist.sv` |
+| flow/bist/ | the self-test's configuration and constraints for the kit's stock OpenROAD flow, and the flow's hook scripts |
 | model/ | the timed model, its parameter sets (generated by `make model` through `model/params.tcl`) |
 | signoff/ | the sign-off configurations (the models configuration `sram16x16.toml`, the whole macro `macro.toml` and one per drawn leaf), the locked limits and the pending list |
 | tests/ | Tcl tests; `tclsh tests/all.tcl` runs them all |

@@ -138,17 +138,18 @@ are written by the same fit and are not compared in CI.
 The sign-off simulates the macro at the specification's corners and judges
 each row against the specification's limit. The rows that bind this range
 are given below, each with its worst figure and where it was found. They
-come from the CI run of commit 99320f4 on 2026-12-25, whose
+come from the CI run of commit 34beeb1 on 2026-12-25, whose
 `spec/values.csv` files are copied in `doc/results/`.
 
 The Measures column is the row's own description, and the Netlist column is
-the sign-off's record of what it simulated. The macro has no drawn layout
-yet, so its rows are simulated on the macro's schematic. In it, every column
-is the drawn column's extraction (capacitance only), and the periphery is
-simulated from its schematic. This holds for the whole-macro rows (read,
-write, standby and energy) and for the transistors that the model rows
-compare against. The margin rows hold the bit cell alone, on its schematic,
-and take mean - 3 sigma of 40 fixed-seed mismatch samples.
+the sign-off's record of what it simulated. The whole-macro rows (read,
+write, standby and energy) and the transistors that the model rows compare
+against simulate every drawn leaf (column, row decoder, write driver,
+address and strobe buffers) as its extraction (capacitance only), and the
+top level and the decoder from their netlists, with the wires between the
+leaves estimated from the floorplan's lengths. The sign-off records this as
+the macro's schematic. The margin rows hold the bit cell alone, on its
+schematic, and take mean - 3 sigma of 40 fixed-seed mismatch samples.
 
 | Row | Measures | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|---|
@@ -164,6 +165,20 @@ and take mean - 3 sigma of 40 fixed-seed mismatch samples.
 | model_patterns | the timed model runs the long checkerboard and march patterns, wrong reads counted | at most 0 | 0 | tt, 1.2 V, 25 C | configured |
 | model_params_current | largest difference between a committed parameter set and the model bench's own fit at the same point | at most 1 ps | 0.3 ps | ff, 1.32 V, 105 C | configured |
 | model_params_current_slow | largest difference between a committed parameter set and the model bench's own fit at the same point, slow, both ranges | at most 1 ps | 0.1 ps | ss, 1.08 V, -40 C | configured |
+| bist_verdicts | self-test verdicts on a clean model and four planted memory faults, at the 5 ns and 10 ns clocks, each against its first failing address and bit worked out by hand | at most 0 | 0 | tt, 1.2 V, 25 C | configured |
+| bist_reset | output bits of the self-test that are X or Z after reset, with test low and with test high | at most 0 | 0 | tt, 1.2 V, 25 C | configured |
+| bist_user | wrong reads and model violations of user-mode writes and reads through the self-test, with addr, bit_in and wr moving at one instant at the user's pins | at most 0 | 0 | tt, 1.2 V, 25 C | configured |
+| flow_routing | detailed-route DRC violations of the self-test's routed layout | at most 0 | 0 | tt, 1.2 V, 25 C | configured |
+| flow_slack_slow_setup | worst setup slack of the routed self-test, slow Liberty alone, 5 ns clock, 5 % derate | at least 0 ns | 0.047 ns | tt, 1.2 V, 25 C | configured |
+| flow_slack_slow_hold | worst hold slack of the routed self-test, slow Liberty alone, 5 % derate | at least 0 ns | 0.34 ns | tt, 1.2 V, 25 C | configured |
+| flow_slack_fast_setup | worst setup slack of the routed self-test, fast Liberty alone, 5 ns clock, 5 % derate | at least 0 ns | 0.43 ns | tt, 1.2 V, 25 C | configured |
+| flow_slack_fast_hold | worst hold slack of the routed self-test, fast Liberty alone, 5 % derate | at least 0 ns | 0.11 ns | tt, 1.2 V, 25 C | configured |
+
+The rows whose names begin with bist_ and flow_ judge the self-test beside
+the macro (see Self-test below). Its bench and flow name their own points,
+the slowest parameter set of the timed model and the standard-cell Liberty's
+slow and fast corners, so the sign-off files these rows under tt and the
+Where column gives that corner.
 
 The standby current at 105 C misses its stretch limit. standby_leakage_hot
 is 1988 nA at ff, 1.0 V, 105 C, against its stretch limit of at most
@@ -217,6 +232,52 @@ low, CORNER ss, tt or ff and TEMP m40, 25 or 105. Every parameter is in ns
 and can be overridden for one instance, for example
 `sram16x16 #(.T_SETUP(1.0)) memory (...)`.
 
+## Self-test
+
+`rtl/sram16x16_bist.sv` (module sram16x16_bist) is a synthesizable March C-
+self-test that is placed beside the macro and clocked by the chip. While
+test is low, the user's pins pass through it to the macro. While test is
+high, it drives the macro itself, and a rising start runs March C- over the
+16 words.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | self-test clock, period at least 5 ns in this range |
+| rst_n | in | asynchronous reset, active low |
+| test | in | high selects the self-test, low passes the user's pins through |
+| start | in | a rising edge, sampled by clk while test is high, starts a run |
+| addr[3:0], bit_in[15:0], wr, rd | in | the user's macro inputs |
+| bit_out[15:0] | out | the macro's bit_out, in both modes |
+| mem_addr[3:0], mem_bit_in[15:0], mem_wr, mem_rd | out | to the macro's inputs |
+| mem_bit_out[15:0] | in | from the macro's bit_out |
+| done | out | high from the end of a run until the next start |
+| fail | out | high when a read of the run differed from the data written |
+| fail_addr[3:0], fail_bit[3:0] | out | word and lowest bit of the first failing read |
+
+A run writes and reads every word with the elements up w0; up r0 w1; up r1
+w0; down r0 w1; down r1 w0; down r0, first on a solid background (0x0000)
+and then on a checkerboard (0x5555 in even words, 0xAAAA in odd ones). Each
+operation sets the address and data one clock period ahead of its strobe and
+holds them one period after it. wr is high for one period and rd for two,
+and bit_out is sampled at the clock edge one period before rd falls. A run
+of 160 writes and 160 reads takes 1120 clock periods from the start edge to
+done, 5.60 us at this range's clock. Change test only while wr, rd and the
+self-test are idle, because the pass-through muxes switch on it.
+
+The self-test's constraints name a 5 ns clock in this range. With them, the
+macro must answer within 2.21 ns, the slowest read access of this range, of
+the strobe reaching its pin. The flow's timing at the kit's slow and fast
+standard-cell corners, with a 5 % derate, is given in the sign-off figures
+below.
+
+In user mode each of the 22 macro inputs passes through one input buffer,
+one sg13g2_mux2_1 and one output buffer, the same cells on every path, so
+the paths differ only by their wires. The macro's 0 ns address setup and
+hold to wr therefore become 0.10 ns at the self-test's user pins, the spread
+of those paths from the flow's timing (the larger of the slow and fast
+corners, 5 % derate). Read access at the user's pins is the macro's plus at
+most 0.99 ns for the paths into and out of the self-test.
+
 ## Plots
 
 ![Read access against temperature](read_access_temperature.png)
@@ -237,9 +298,9 @@ the left. The README names the runs that drew these plots.
 
 ## Area
 
-The drawn column's bounding box is 327 um2 (column_area, from the CI run
-above). The macro itself has not been drawn yet, so its area is estimated
-from device counts. The counts below are taken from the netlists in `ip/`:
+The drawn macro's bounding box is 131.435 x 67.13 um (8829.2 um2), and the
+drawn column's is 327 um2 (column_area, from the CI run above). The device
+counts below are taken from the netlists in `ip/`:
 
 | Block | Copies | Devices each | Devices |
 |---|---|---|---|
@@ -251,16 +312,10 @@ from device counts. The counts below are taken from the netlists in `ip/`:
 | write driver | 16 | 26 | 416 |
 | whole macro |  |  | 3560 |
 
-At the column's own density of 1.955 um2 per device (327 um2 over 167
-devices), the periphery's 888 devices take about 1736 um2. With 16 columns
-placed side by side (5224 um2), the macro takes about 6961 um2. This is an
-estimate, not a drawn layout, and it leaves out the wiring between the
-blocks.
-
 ## Source of the figures
 
 | Figures | Source |
 |---|---|
 | timing table | the model's parameter sets in `model/params`, fitted from block simulations with the extracted column |
-| sign-off figures and column area | the CI run of commit 99320f4 on 2026-12-25, 23 min 22 s of wall time, `doc/results/` |
+| sign-off figures and column area | the CI run of commit 34beeb1 on 2026-12-25, 26 min 2 s of wall time, `doc/results/` |
 | device counts | the netlists in `ip/` |

@@ -201,3 +201,31 @@ figures come from the block benches under benches/blocks/ on the schematic.
   model_agreement_slow gave no value and the fault counted as not caught.
   The read decks now set each rbl to its rest level, low, by .ic, as they
   set every cell; the faulty deck then starts in 55 s of a short run.
+
+## Self-test
+
+- **An unknown read passed the self-test.** The compare first read
+  `if (mismatch != 0)`, which in simulation is false for an X or Z bit, so
+  a read that the timed model leaves unknown counted as a pass. At a 3 ns
+  clock with the slowest parameter set (low_ss_m40) the bench's monitor saw
+  112 of the 160 samples read all X while the self-test ended with done
+  high and fail low. The compare and the lowest-bit search now use `!==`,
+  which synthesis reads as `!=`, and the same run ends with fail high. An
+  elaboration check also refuses an rd pulse shorter than two periods,
+  since the sample is taken a period before rd falls.
+- **The flow changed the pass-through cells.** Left alone, timing-driven
+  placement removed the 16 bit_out buffers, timing repair upsized the rd
+  mux to sg13g2_mux2_2, and the output port buffers of some user-to-macro
+  paths grew from buf_1 to buf_2, so the paths were no longer the same
+  cells. Marking the cells dont_touch from the start stopped repair_design
+  with RSZ-3006 on the nets that fan out to many of them (test, and the two
+  test data registers that synthesis merged the 16 into). The flow now
+  keeps the 44 port buffers after global placement and the 22 muxes and 16
+  buffers after the placement repair, runs placement without timing
+  (GPL_TIMING_DRIVEN = 0), and fails if a count is wrong.
+  flow.pass_cell_kinds is 1.
+- **March C- on the transistors stopped with a timestep too small.** The
+  first decks used a 1 ns largest step. At tt the run stopped at 1.107 us
+  (node xbuf_addr0.net1, 786 s) and at ss, 0.95 V, -40 C at 0.953 us (node
+  addr0, 385 s), both after a change of bit_in. The decks now use the
+  function bench's 200 ps step with reltol=1e-4.
