@@ -345,8 +345,10 @@ sequence that an Icarus run of the self-test records
 (`benches/march/record.sv`, written into `benches/march_full.sp` and
 `benches/march_low.sp` by `benches/gen/march.tcl`), at tt with the 5 ns clock
 and at ss, 0.95 V, -40 C with the 10 ns clock, on the models
-configuration's netlist with every drawn leaf extracted. The runs and their
-results are in `doc/crossings.md`.
+configuration's netlist with every drawn leaf extracted. On commit c68e618
+both runs read all 16 bits right in each of their 160 reads (7810 s and 9317 s
+of ngspice, one thread each, 2 h 35 min in all); the runs and their levels
+are in `doc/crossings.md`.
 
 ## What the checks cover
 

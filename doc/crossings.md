@@ -138,3 +138,36 @@ The write driver's data delay is least at its own point, ff, 1.32 V, 105 C,
 which no crossing reaches, so its lower limit is the one these runs judge
 least. The whole macro's read bench (signoff/macro.toml) was not run at the
 crossings.
+
+## March C- on the transistors
+
+The self-test's March C- was run once on the whole macro, outside CI, with
+`make sim-march` on commit c68e618 after `make layout`. The target replays at
+the macro's pins the sequence that an Icarus run of `rtl/sram16x16_bist.sv`
+records (`benches/march/record.sv`, written into `benches/march_full.sp` and
+`benches/march_low.sp` by `benches/gen/march.tcl`): 1120 clock periods, both
+backgrounds, 160 reads and 160 writes. The netlist is the models
+configuration's, with every drawn leaf taken from its extraction
+(capacitance only) and the top-level wires of `ip/wires.spi`; the inputs are
+driven through the kit's sg13g2_buf_2 from its schematic. Each input moves
+by the self-test's strobe budget after its clock edge, and each of the 16
+bit_out pins is read at the time the self-test's constraints give the macro
+(the strobe budget plus the read access after the edge that raised rd). A
+bit is wrong when a 0 reads above 0.2 vdd or a 1 below 0.8 vdd. The two runs
+shared the machine, one ngspice thread each, and their folders are
+`build/sim/march_full` and `build/sim/march_low`.
+
+| Run | Point | Clock | Input delay, bit_out check | Wrong bits | Worst level read | ngspice time |
+|---|---|---|---|---|---|---|
+| march_full | tt, 1.2 V, 25 C | 5 ns | 0.7 ns, 2.09 ns before the sampling edge | 0 of 2560 (160 reads) | 0: 0.0000 V, 1: 1.2000 V | 7810 s |
+| march_low | ss, 0.95 V, -40 C | 10 ns | 1.4 ns, 5.19 ns before the sampling edge | 0 of 2560 (160 reads) | 0: 0.0000 V, 1: 0.9482 V | 9317 s |
+
+Both runs pass: the figure `errors` is 0 and `reads` is 160 in each
+`run.log`. The worst levels were read from the `f` measures of each
+`run.log`, against the expected value that each deck's `e` measure tests.
+The target took 9329 s (2 h 35 min) from start to end. Earlier decks with a
+1 ns largest step stopped with a timestep too small (see
+`doc/failures.md`); these runs used the 200 ps step with reltol=1e-4. The
+self-test's logic itself is not on the transistors here: its sequence comes
+from the Icarus run, and its compare and timing are judged by the bist
+bench and the flow.

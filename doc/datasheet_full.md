@@ -268,7 +268,11 @@ The self-test's constraints name a 5 ns clock in this range. With them, the
 macro must answer within 2.21 ns, the slowest read access of this range, of
 the strobe reaching its pin. The flow's timing at the kit's slow and fast
 standard-cell corners, with a 5 % derate, is given in the sign-off figures
-below.
+below. The self-test's March C-, replayed at the pins of the whole macro
+(models configuration, every drawn leaf extracted) at tt with this clock and
+read at the time these constraints give the macro, read all 16 bits right in
+each of its 160 reads (one ngspice run outside CI, on commit c68e618;
+`doc/crossings.md`).
 
 In user mode each of the 22 macro inputs passes through one input buffer,
 one sg13g2_mux2_1 and one output buffer, the same cells on every path, so

@@ -271,7 +271,11 @@ largest ratio that ngspice gives for the cells of the routed self-test at
 ss, 0.95 V, -40 C against the Liberty's slow corner, times 1.05. The
 constraints name a 10 ns clock in this range, and the macro must answer
 within 3.41 ns, the slowest read access of this range, of the strobe
-reaching its pin.
+reaching its pin. The self-test's March C-, replayed at the pins of the
+whole macro (models configuration, every drawn leaf extracted) at ss,
+0.95 V, -40 C with this clock and read at the time these constraints give
+the macro, read all 16 bits right in each of its 160 reads (one ngspice run
+outside CI, on commit c68e618; `doc/crossings.md`).
 
 In user mode each of the 22 macro inputs passes through one input buffer,
 one sg13g2_mux2_1 and one output buffer, the same cells on every path, so

@@ -228,4 +228,6 @@ figures come from the block benches under benches/blocks/ on the schematic.
   first decks used a 1 ns largest step. At tt the run stopped at 1.107 us
   (node xbuf_addr0.net1, 786 s) and at ss, 0.95 V, -40 C at 0.953 us (node
   addr0, 385 s), both after a change of bit_in. The decks now use the
-  function bench's 200 ps step with reltol=1e-4.
+  function bench's 200 ps step with reltol=1e-4, and with them both runs
+  ended, with no wrong bit, on commit c68e618 (7810 s at tt, 9317 s at ss,
+  0.95 V, -40 C; `doc/crossings.md`).
