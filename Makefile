@@ -6,7 +6,8 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sram16x16.toml
 LEAF_CONFIGS := signoff/column.toml signoff/rowdec.toml signoff/write_drv.toml \
 	signoff/addr_buf.toml signoff/strobe_rd.toml signoff/strobe_wr.toml
-CONFIGS := $(CONFIG) signoff/macro.toml $(LEAF_CONFIGS)
+BIST_CONFIG := signoff/bist.toml
+CONFIGS := $(CONFIG) signoff/macro.toml $(LEAF_CONFIGS) $(BIST_CONFIG)
 
 .PHONY: all sizes netlist benches march generated rebuilt leaves layout tests test sim sim-short sim-march bist flow signoff sweep model rules plots plot-runs plot-draw clean
 
@@ -80,13 +81,13 @@ MACRO_GDS ?= build/layout/sram16x16.gds
 
 test: tests rebuilt layout
 	@mkdir -p build/ci; rm -f build/ci/*; \
-	echo "sign-off: $(CONFIG) on 8 cores, signoff/macro.toml on 2, rules and leaves on 1"; \
+	echo "sign-off: $(CONFIG) on 8 cores, signoff/macro.toml on 2, rules, leaves and $(BIST_CONFIG) on 1"; \
 	{ signoff run $(CONFIG) -j 8; echo $$? >build/ci/models.status; } >build/ci/models.log 2>&1 & \
 	{ signoff run signoff/macro.toml -j 2; echo $$? >build/ci/macro.status; } >build/ci/macro.log 2>&1 & \
 	{ status=0; \
 	  $(TCLSH) layout/rules.tcl $(COLUMN_GDS) column || status=1; \
 	  $(TCLSH) layout/rules.tcl $(MACRO_GDS) sram16x16 || status=1; \
-	  for config in $(LEAF_CONFIGS); do signoff run $$config -j 1 || status=1; done; \
+	  for config in $(LEAF_CONFIGS) $(BIST_CONFIG); do signoff run $$config -j 1 || status=1; done; \
 	  echo $$status >build/ci/leaves.status; } >build/ci/leaves.log 2>&1 & \
 	wait; status=0; \
 	for lane in leaves macro models; do \
@@ -113,10 +114,10 @@ sim-march: layout
 
 # the self-test's Icarus bench, and its flow
 bist:
-	signoff sim $(CONFIG) bist
+	signoff sim $(BIST_CONFIG) bist
 
 flow:
-	signoff sim $(CONFIG) flow
+	signoff sim $(BIST_CONFIG) flow
 
 signoff: rebuilt layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status

@@ -45,14 +45,14 @@ set binding {
         macro model_patterns all
         macro model_params_current range
         macro model_params_current_slow range
-        macro bist_verdicts all
-        macro bist_reset all
-        macro bist_user all
-        macro flow_routing all
-        macro flow_slack_slow_setup all
-        macro flow_slack_slow_hold all
-        macro flow_slack_fast_setup all
-        macro flow_slack_fast_hold all
+        bist bist_verdicts all
+        bist bist_reset all
+        bist bist_user all
+        bist flow_routing all
+        bist flow_slack_slow_setup all
+        bist flow_slack_slow_hold all
+        bist flow_slack_fast_setup all
+        bist flow_slack_fast_hold all
     }
     low {
         macro read_access_low all
@@ -65,12 +65,12 @@ set binding {
         macro model_agreement_slow range
         macro model_patterns all
         macro model_params_current_slow range
-        macro bist_verdicts all
-        macro bist_reset all
-        macro bist_user all
-        macro flow_routing all
-        macro flow_slack_low_setup all
-        macro flow_slack_low_hold all
+        bist bist_verdicts all
+        bist bist_reset all
+        bist bist_user all
+        bist flow_routing all
+        bist flow_slack_low_setup all
+        bist flow_slack_low_hold all
     }
 }
 
@@ -110,9 +110,13 @@ if {[catch {
         [datasheet::read_tables [files::read_text signoff/sram16x16.limits.toml] signoff/sram16x16.limits.toml] \
         [datasheet::read_tables [files::read_text signoff/sram16x16.toml] signoff/sram16x16.toml]]
     set column_tables [datasheet::read_tables [files::read_text signoff/column.toml] signoff/column.toml]
+    set bist_tables [datasheet::read_tables [files::read_text signoff/bist.toml] signoff/bist.toml]
+    # The self-test's rows were part of signoff/sram16x16.toml in the CI run
+    # that doc/results/README.md names, so their figures are in its values.
     set sources [dict create \
         macro [dict create tables $macro_tables path [file join $results_dir sram16x16_values.csv]] \
-        column [dict create tables $column_tables path [file join $results_dir column_values.csv]]]
+        column [dict create tables $column_tables path [file join $results_dir column_values.csv]] \
+        bist [dict create tables $bist_tables path [file join $results_dir sram16x16_values.csv]]]
     dict for {source content} $sources {
         dict set sources $source values [values::read [dict get $content path]]
     }
@@ -285,17 +289,17 @@ if {[catch {
 
         # self-test, from the flow's and its bench's figures
         set period [dict get $bist_periods $range]
-        set cycles [dict get [figure macro bist_cycles] value]
+        set cycles [dict get [figure bist bist_cycles] value]
         dict set values bist_period "[datasheet::number $period] ns"
         dict set values bist_cycles [format %.0f $cycles]
         dict set values bist_time [format "%.2f us" [expr {$cycles * $period / 1000.0}]]
-        set added [expr {[dict get [figure macro flow_pass_largest_slow] value] + [dict get [figure macro flow_bit_out_largest_slow] value]}]
+        set added [expr {[dict get [figure bist flow_pass_largest_slow] value] + [dict get [figure bist flow_bit_out_largest_slow] value]}]
         if {$range eq "full"} {
-            set spread [datasheet::worst [list [figure macro flow_pass_spread_slow] [figure macro flow_pass_spread_fast]] max]
+            set spread [datasheet::worst [list [figure bist flow_pass_spread_slow] [figure bist flow_pass_spread_fast]] max]
             dict set values bist_user_where "the larger of the slow and fast corners, 5 % derate"
         } else {
-            set derate [dict get [figure macro flow_low_derate] value]
-            set spread [figure macro flow_pass_spread_low]
+            set derate [dict get [figure bist flow_low_derate] value]
+            set spread [figure bist flow_pass_spread_low]
             set added [expr {$added * $derate}]
             dict set values bist_derate [format %.2f [expr {1.05 * $derate}]]
             dict set values bist_user_where "slow corner with the cell derate above"

@@ -231,3 +231,18 @@ figures come from the block benches under benches/blocks/ on the schematic.
   function bench's 200 ps step with reltol=1e-4, and with them both runs
   ended, with no wrong bit, on commit c68e618 (7810 s at tt, 9317 s at ss,
   0.95 V, -40 C; `doc/crossings.md`).
+- **CI took 32 min 44 s.** With the self-test's benches, rows and planted
+  fault in the models configuration, a clean-clone run of commit ea34d97
+  passed but took 32 min 44 s on 8 cores, over the 30 minutes it must stay
+  under. The third [[fault]] cut each fault's share of the 8 jobs from 4 to
+  2, so columns_rd_n_on_rd_i's four ss points of model_agreement_slow ran
+  two at a time (528 s), and the flow bench, whose rows came last, started
+  only when the read benches did and ended the spec stage 2 min after the
+  function benches. The self-test now has its own configuration,
+  `signoff/bist.toml`, run on one core after the leaves, with the same
+  benches, rows and fault. Its first cut was of kind analog, and a CI run
+  failed it at once: "bench bist needs cell, the cell that it measures",
+  for every row, since that kind asks each bench for a SPICE cell and the
+  self-test has none. It is of kind models, with no Liberty, as the models
+  configuration is; run alone with `signoff run` on one core it passed in
+  216 s with the same figures.

@@ -9,3 +9,11 @@ the CI run of commit 34beeb1 on 2026-12-25, a fresh clone through
 machine. `doc/datasheet.tcl` reads the first two, and the commit, date and
 wall time above, into the datasheets; `macro_values.csv` holds the whole
 macro's read access that the README quotes.
+
+In that run the self-test's rows (bist_ and flow_) were part of
+`signoff/sram16x16.toml`, so `sram16x16_values.csv` holds them; they now
+form `signoff/bist.toml`, whose benches and limits are the same, and
+`doc/datasheet.tcl` reads their definitions from it and their figures from
+`sram16x16_values.csv`. A copy from a later run adds that configuration's
+`spec/values.csv` as `bist_values.csv` and points the datasheet's bist
+source at it.
