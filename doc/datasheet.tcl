@@ -111,12 +111,10 @@ if {[catch {
         [datasheet::read_tables [files::read_text signoff/sram16x16.toml] signoff/sram16x16.toml]]
     set column_tables [datasheet::read_tables [files::read_text signoff/column.toml] signoff/column.toml]
     set bist_tables [datasheet::read_tables [files::read_text signoff/bist.toml] signoff/bist.toml]
-    # The self-test's rows were part of signoff/sram16x16.toml in the CI run
-    # that doc/results/README.md names, so their figures are in its values.
     set sources [dict create \
         macro [dict create tables $macro_tables path [file join $results_dir sram16x16_values.csv]] \
         column [dict create tables $column_tables path [file join $results_dir column_values.csv]] \
-        bist [dict create tables $bist_tables path [file join $results_dir sram16x16_values.csv]]]
+        bist [dict create tables $bist_tables path [file join $results_dir bist_values.csv]]]
     dict for {source content} $sources {
         dict set sources $source values [values::read [dict get $content path]]
     }

@@ -65,15 +65,15 @@ the new data after the write time plus the read access time.
 
 ## Results
 
-The figures below come from the CI run of commit 34beeb1 on 2026-12-25, a
+The figures below come from the CI run of commit 32d87b0 on 2026-12-25, a
 fresh clone through `.ci/run` with an empty HOME and nothing beside it, on
-8 cores, which took 26 min 2 s of wall time, while two whole-macro ngspice
-runs shared the machine, and ended `SIGNOFF PASS` for every configuration:
-`signoff/sram16x16.toml`, `signoff/macro.toml` and the six leaf
-configurations. In that run the self-test's rows were part of
-`signoff/sram16x16.toml`; they now form `signoff/bist.toml`, with the same
-benches and limits. Every figure of the macro that the run of commit 99320f4
-(23 min 22 s) gave is the same in it. The missed stretch row standby_leakage_hot is
+8 cores, which took 26 min 6 s of wall time and ended `SIGNOFF PASS` for
+every configuration: `signoff/sram16x16.toml`, `signoff/macro.toml`, the
+six leaf configurations and the self-test's `signoff/bist.toml`. Every
+figure is the same as in the CI run of commit 34beeb1 (26 min 2 s, with two
+whole-macro ngspice runs sharing the machine), in which the self-test's
+rows were part of `signoff/sram16x16.toml`, and every figure of the macro
+the same as in the run of commit 99320f4 (23 min 22 s). The missed stretch row standby_leakage_hot is
 printed as a note and stays listed in `signoff/pending`.
 
 Two configurations simulate the whole macro:
@@ -184,13 +184,15 @@ input pads were redrawn after `make model` last ran; the committed sets
 are within that of a fresh fit.
 
 The function bench is the longest run of CI. Each corner ran on one
-thread, while the rest of CI shared the 8 cores:
+thread, while the rest of CI shared the 8 cores, in the runs of commit
+34beeb1 (with two more ngspice runs on the machine) and of commit 32d87b0:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| function bench, ngspice elapsed | 906 s | 925 s | 855 s | 856 s | 808 s |
+| function bench, ngspice elapsed, 34beeb1 | 906 s | 925 s | 855 s | 856 s | 808 s |
+| function bench, ngspice elapsed, 32d87b0 | 1028 s | 1009 s | 952 s | 917 s | 926 s |
 
-Its time-out of 60 minutes is more than three times the slowest of these, and of the 1003 s at tt of an earlier CI run (commit 9059f93) on the same machine. The flow bench took 2 min 31 s and the bist bench 2 s in the same run.
+Its time-out of 60 minutes is more than three times the slowest of these, and of the 1003 s at tt of an earlier CI run (commit 9059f93) on the same machine. The flow bench took 2 min 31 s and the bist bench 2 s in the run of 34beeb1, and 4 min 37 s and 3 s in the run of 32d87b0, where their configuration ran with `-j 1` after the leaves.
 Open items and their reasons are listed in `signoff/pending`.
 
 ## Layout
@@ -392,17 +394,17 @@ project's own LU.b and wide-metal check (`make rules`) followed by the six
 leaf configurations (`signoff/column.toml`, `rowdec.toml`, `write_drv.toml`,
 `addr_buf.toml`, `strobe_rd.toml`, `strobe_wr.toml`) and the self-test's
 `signoff/bist.toml` on 1. It prints each lane's log once all have ended,
-and then the pending list. On 8 cores it took 26 min 2 s in the run named
-under Results, with the self-test's flow bench and fault in the models
-configuration, and from 23 min 22 s to 25 min 55 s in four earlier runs
-without them on the same machine; on 2 cores expect about three times
-that. With the self-test in the models configuration, a later run of
-commit ea34d97 took 32 min 44 s on a quiet machine whose function bench ran
-16 % slower (1053 s at tt): its third planted fault cut each fault's share
-of the 8 jobs from 4 to 2, so the four ss points of model_agreement_slow
-that columns_rd_n_on_rd_i reruns took 528 s, and the flow bench, queued
-last, ended the spec stage. The self-test has run in its own configuration
-since.
+and then the pending list. On 8 cores it took 26 min 6 s in the run named
+under Results; on 2 cores expect about three times that. Before the
+self-test had its own configuration, runs took from 23 min 22 s to 25 min
+55 s without it, 26 min 2 s with its benches and fault in the models
+configuration while two more ngspice runs shared the machine, and 32 min
+44 s (commit ea34d97) with them there on a quiet machine whose function
+bench ran as slowly as in the run under Results (1053 s at tt): its third
+planted fault cut each fault's run to 2 of the 8 jobs (`-j 2`), so the
+four ss points of model_agreement_slow that columns_rd_n_on_rd_i reruns
+took 528 s, and the flow bench, queued last, ended the spec stage. In the
+run under Results the models configuration's faults took 240 s.
 
 Other targets are `make sizes` (regenerate `ip/sizes.spi`), `make netlist`
 (the decoder and the top level), `make benches` (the whole-macro decks),

@@ -138,7 +138,7 @@ are written by the same fit and are not compared in CI.
 The sign-off simulates the macro at the specification's corners and judges
 each row against the specification's limit. The rows that bind this range
 are given below, each with its worst figure and where it was found. They
-come from the CI run of commit 34beeb1 on 2026-12-25, whose
+come from the CI run of commit 32d87b0 on 2026-12-25, whose
 `spec/values.csv` files are copied in `doc/results/`.
 
 The Measures column is the row's own description, and the Netlist column is
@@ -321,5 +321,5 @@ counts below are taken from the netlists in `ip/`:
 | Figures | Source |
 |---|---|
 | timing table | the model's parameter sets in `model/params`, fitted from block simulations with the extracted column |
-| sign-off figures and column area | the CI run of commit 34beeb1 on 2026-12-25, 26 min 2 s of wall time, `doc/results/` |
+| sign-off figures and column area | the CI run of commit 32d87b0 on 2026-12-25, 26 min 6 s of wall time, `doc/results/` |
 | device counts | the netlists in `ip/` |

@@ -244,5 +244,6 @@ figures come from the block benches under benches/blocks/ on the schematic.
   failed it at once: "bench bist needs cell, the cell that it measures",
   for every row, since that kind asks each bench for a SPICE cell and the
   self-test has none. It is of kind models, with no Liberty, as the models
-  configuration is; run alone with `signoff run` on one core it passed in
-  216 s with the same figures.
+  configuration is; run alone with `signoff run -j 1` it passed in
+  216 s with the same figures. The CI run of commit 32d87b0, with it, passed
+  in 26 min 6 s; the models configuration's faults took 240 s.
