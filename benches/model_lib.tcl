@@ -177,6 +177,14 @@ proc model::write_time {fitted} {
     return [expr {max($strobe, $address) + [dict get $fitted T_FLIP]}]
 }
 
+# Least wr pulses of a parameter set in ns, with the address set ahead of
+# wr and with the address moving with wr
+proc model::least_pulse_figures {fitted} {
+    set write [model::write_time $fitted]
+    return [dict create ahead [dict get $fitted T_WR_MIN] \
+        with [expr {max([dict get $fitted T_WR_MIN], $write - [dict get $fitted T_WWL_OFF])}]]
+}
+
 # Text of a parameter file
 proc model::parameter_file {fitted title generator} {
     variable parameters
@@ -549,6 +557,44 @@ proc model::slice_names {read_events write_events} {
         }
     }
     return $names
+}
+
+# ---------------------------------------------------------------- least wr pulse
+# Source widths in ns that give each target pulse at the pin, from the
+# source and pin widths of a run
+proc model::source_widths {targets sources pins} {
+    if {[llength $sources] != [llength $targets] || [llength $pins] != [llength $targets]} {
+        error "source widths: [llength $targets] targets, [llength $sources] sources and [llength $pins] pin pulses"
+    }
+    set widths {}
+    foreach target $targets source $sources pin $pins {
+        foreach value [list $target $source $pin] {
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "source widths: '$value' is not a positive time"
+            }
+        }
+        if {abs($pin - $source) > 0.5 * $source} {
+            error [format "source widths: a pin pulse of %.4f ns is far from its source's %.4f ns" $pin $source]
+        }
+        lappend widths [expr {$target - ($pin - $source)}]
+    }
+    return $widths
+}
+
+# Fails unless every pin pulse lies within a fraction of its target
+proc model::check_pins {targets pins fraction} {
+    if {[llength $targets] != [llength $pins]} {
+        error "pin check: [llength $pins] pin pulses for [llength $targets] targets"
+    }
+    foreach target $targets pin $pins {
+        if {![string is double -strict $pin]} {
+            error "pin check: pin pulse '$pin' is not a number"
+        }
+        if {abs($pin - $target) > $fraction * $target} {
+            error [format "pin check: a pin pulse of %.4f ns misses its %.4f ns target by more than %.1f %%" \
+                $pin $target [expr {$fraction * 100.0}]]
+        }
+    }
 }
 
 # ---------------------------------------------------------------- read case runs

@@ -240,20 +240,19 @@ proc datasheet::parameter_set {folder range corner temp} {
     return $values
 }
 
-# Figures of the timing table from one parameter set, in ns. With the
-# address on wr's rising edge, the word line closes T_WWL_OFF after wr falls
-# and must stay open until the cell flips, which can take longer than T_WR_MIN.
+# Figures of the timing table from one parameter set, in ns
 proc datasheet::timing {values} {
     set read [expr {max([model::read_access $values rise], [model::read_access $values fall])}]
     set write [model::write_time $values]
+    set pulses [model::least_pulse_figures $values]
     return [dict create \
         read_access $read \
         write_time $write \
         write_through [expr {$write + $read}] \
         read_off [dict get $values T_READ_OFF] \
         rd_low [dict get $values T_RD_LOW_MIN] \
-        wr_pulse [dict get $values T_WR_MIN] \
-        wr_with_address [expr {max([dict get $values T_WR_MIN], $write - [dict get $values T_WWL_OFF])}] \
+        wr_pulse [dict get $pulses ahead] \
+        wr_with_address [dict get $pulses with] \
         setup [dict get $values T_SETUP] \
         hold [dict get $values T_HOLD]]
 }

@@ -47,6 +47,14 @@ test wrong-bits-count {a missing one, an extra one and a mid-rail level} -body {
     near [dict get [run_measures count [concat $outputs $lines] errors] errors] 5
 } -result 1
 
+test wrong-bits-own-node {a check with its own node reads that node, the others the shared one} -body {
+    # at 2 ns b0 is 1 and b1 is 0; a check of 1 on its own node b0 holds, on b1 it misses
+    set checks {{2.0 1 "b0 own" "v(b0)"} {2.0 1 "b1 shared"}}
+    set lines [measure::wrong_bits errors $checks 1 "v(b1)"]
+    set found [run_measures own [concat $outputs $lines] {e0 e1}]
+    list [near [dict get $found e0] 0] [near [dict get $found e1] 1]
+} -result {1 1}
+
 test worst-of-orders {largest value whatever its place} -body {
     set result {}
     foreach order {{1 3 2} {3 2 1} {2 1 3}} {

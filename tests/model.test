@@ -220,6 +220,46 @@ test parameter-file-missing {a parameter file without every value fails} -body {
     model::parameter_file $terms "tt" test
 } -returnCodes error -result {parameter file: no value for T_RD_LOW_MIN}
 
+test least-pulse-figures {the address-with pulse is the write time less T_WWL_OFF, or T_WR_MIN if longer} -body {
+    set fitted [dict merge $terms {T_WR_MIN 0.19}]
+    set late [model::least_pulse_figures $fitted]
+    set early [model::least_pulse_figures [dict replace $fitted T_WR_MIN 0.40]]
+    list [rounded $late] [rounded $early]
+} -result {{ahead 0.1900 with 0.3500} {ahead 0.4000 with 0.4000}}
+
+# ---------------------------------------------------------------- least wr pulse
+test source-widths-known {each source is its target less its own pin offset} -body {
+    lmap width [model::source_widths {0.5 0.6} {0.5 0.6} {0.505 0.597}] {format %.4f $width}
+} -result {0.4950 0.6030}
+
+test source-widths-far {a pin pulse far from its source fails} -body {
+    model::source_widths {0.5} {0.5} {1.2}
+} -returnCodes error -result {source widths: a pin pulse of 1.2000 ns is far from its source's 0.5000 ns}
+
+test source-widths-garbled {a pin pulse that is no time fails} -body {
+    model::source_widths {0.5 0.6} {0.5 0.6} {0.505 failed}
+} -returnCodes error -result {source widths: 'failed' is not a positive time}
+
+test source-widths-short {a missing pin pulse fails} -body {
+    model::source_widths {0.5 0.6} {0.5 0.6} {0.505}
+} -returnCodes error -result {source widths: 2 targets, 2 sources and 1 pin pulses}
+
+test check-pins-within {pins inside 1 % of their targets pass, longer or shorter} -body {
+    model::check_pins {0.5 0.6} {0.504 0.5941} 0.01
+} -result {}
+
+test check-pins-long {a pin 2 % long fails, in either place} -body {
+    list [catch {model::check_pins {0.5 0.6} {0.51 0.6} 0.01}] [catch {model::check_pins {0.5 0.6} {0.5 0.612} 0.01}]
+} -result {1 1}
+
+test check-pins-short {a pin half its target fails} -body {
+    model::check_pins {0.5} {0.25} 0.01
+} -returnCodes error -result {pin check: a pin pulse of 0.2500 ns misses its 0.5000 ns target by more than 1.0 %}
+
+test check-pins-garbled {a pin that is no number fails} -body {
+    model::check_pins {0.5} {failed} 0.01
+} -returnCodes error -result {pin check: pin pulse 'failed' is not a number}
+
 # ---------------------------------------------------------------- read case
 set read_deck [read_file [file join $root benches read.sp]]
 

@@ -51,7 +51,7 @@ proc start_inputs {address data} {
 
 proc level {bit} { return [expr {$bit ? "\{vdd\}" : "0"}] }
 
-proc pwl_source {name} {
+proc pwl_source {name {places 3}} {
     upvar #0 waves waves
     set edge 0.05
     set first [lindex $waves($name) 0 1]
@@ -59,8 +59,8 @@ proc pwl_source {name} {
     set previous $first
     foreach event [lrange $waves($name) 1 end] {
         lassign $event time value
-        lappend points [format %.3fn $time] [level $previous]
-        lappend points [format %.3fn [expr {$time + $edge}]] [level $value]
+        lappend points [format %.${places}fn $time] [level $previous]
+        lappend points [format %.${places}fn [expr {$time + $edge}]] [level $value]
         set previous $value
     }
     return "v_$name in_$name 0 pwl([join $points { }])"
@@ -108,7 +108,7 @@ proc fixture {} {
     lappend lines ""
     lappend lines "* inputs"
     foreach name [concat [seq addr $abits] [seq bit_in $bits] wr rd] {
-        lappend lines [pwl_source $name]
+        lappend lines [pwl_source $name [expr {$name eq "wr" ? $::wr_places : 3}]]
         lappend lines "xbuf_$name $name in_$name vdd_tb 0 sg13g2_buf_2"
     }
     lappend lines ""
@@ -121,6 +121,10 @@ proc fixture {} {
     }
     return $lines
 }
+
+# wr's source edges to 0.1 ps in the least-pulse decks, whose pulse width
+# at the pin is set to a parameter set's figure
+set wr_places 3
 
 # A cell node as the benches reach it. The models configuration simulates
 # the drawn column's flat extraction, whose nets keep the schematic's names
@@ -515,6 +519,94 @@ proc write_bench {} {
     lappend lines {*}[measure::worst_of flip $items]
     lappend lines ".meas tran write_ns param='flip_worst*1e9'"
     write_deck write $lines
+}
+
+# ---------------------------------------------------------------- least wr pulse
+# Four writes of the whole macro, each with its own wr pulse: ones over zeros
+# and zeros over ones, with the address set 1 ns ahead of wr and with the
+# address moving with wr. bit_in moves 1 ns ahead of wr, and every cell is
+# judged 3 ns after the last write.
+set pulse_writes {
+    ahead 7 8 0xFFFF
+    with 8 7 0x0000
+    ahead 7 13 0x0000
+    with 13 2 0xFFFF
+}
+
+proc pulse_word {word} {
+    global pulse_writes
+    foreach {case from row data} $pulse_writes {
+        if {$row == $word} { return [inverse $data] }
+    }
+    return [checkerboard $word]
+}
+
+# Lines of the deck, for the whole macro's flat extraction, from a source
+# width in ns for each write
+proc pulse_bench {widths} {
+    global words bits abits pulse_writes wr_places
+    set lead 1.0
+    set settle 3.0
+    if {[llength $widths] != [llength $pulse_writes] / 4} {
+        error "pulse bench: [llength $widths] widths for [expr {[llength $pulse_writes] / 4}] writes"
+    }
+
+    # writes
+    start_inputs [lindex $pulse_writes 1] [inverse [lindex $pulse_writes 3]]
+    set time 1.0
+    foreach {case from row data} $pulse_writes width $widths {
+        if {![string is double -strict $width] || !($width > 0.0)} {
+            error "pulse bench: width '$width' is not a positive time"
+        }
+        set rise [expr {$time + $lead}]
+        bus_set addr $abits [expr {$case eq "ahead" ? $time : $rise}] $row
+        bus_set bit_in $bits $time $data
+        pin_set wr $rise 1
+        pin_set wr [expr {$rise + $width}] 0
+        set time [expr {$rise + $width + $settle}]
+    }
+
+    set wr_places 4
+    set lines [header "sram16x16 least wr pulse bench"]
+    lappend lines {*}[fixture]
+    set wr_places 3
+    lappend lines ""
+    lappend lines "* stored data: the inverse of each written word, checkerboard elsewhere"
+    for {set w 0} {$w < $words} {incr w} { lappend lines {*}[store $w [pulse_word $w]] }
+    lappend lines {*}[read_back pulse_word]
+    lappend lines ""
+    lappend lines ".tran 200p [format %.1fn [expr {$time + 0.5}]]"
+    lappend lines ".save v(wr) [probes addr $abits]"
+    lappend lines "" "* wr pulses at the pin"
+    set index 1
+    foreach {case from row data} $pulse_writes {
+        lappend lines ".meas tran pin$index trig v(wr) val='vdd/2' rise=$index targ v(wr) val='vdd/2' fall=$index"
+        incr index
+    }
+
+    # every word, the written ones first
+    set expected {}
+    for {set w 0} {$w < $words} {incr w} { dict set expected $w [pulse_word $w] }
+    set order {}
+    foreach {case from row data} $pulse_writes {
+        dict set expected $row $data
+        lappend order $row
+    }
+    for {set w 0} {$w < $words} {incr w} {
+        if {$w ni $order} { lappend order $w }
+    }
+    set checks {}
+    foreach w $order {
+        set node "v([string map [list @ $w] [cell_node %d @ q]])"
+        lappend checks [list [expr {$time - 0.1}] [dict get $expected $w] "word $w" $node]
+    }
+    lappend lines "" "* wrong bits of every word"
+    lappend lines {*}[measure::wrong_bits errors $checks $bits ""]
+    set terms {}
+    for {set i 0} {$i < [llength $pulse_writes] / 4} {incr i} { lappend terms e$i }
+    lappend lines ".meas tran written_errors param='[join $terms +]'"
+    lappend lines ".meas tran other_errors param='errors - written_errors'"
+    return $lines
 }
 
 # Gate loads of count copies of a block on one of its ports, as kit devices

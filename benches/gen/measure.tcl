@@ -25,16 +25,17 @@ proc measure::latest {items} {
 }
 
 # Count bits on the wrong side of 80 % (a one) or 20 % (a zero) of vdd at each
-# check. checks: list of {time_ns value label}; node: format taking the bit.
+# check. checks: list of {time_ns value label ?node?}; node: format taking
+# the bit, unless a check gives its own.
 proc measure::wrong_bits {name checks bits node} {
     set lines {}
     set index 0
     foreach check $checks {
-        lassign $check time value label
+        lassign $check time value label own
         lappend lines "* $label"
         set terms {}
         for {set b 0} {$b < $bits} {incr b} {
-            set probe [format $node $b]
+            set probe [format [expr {$own eq "" ? $node : $own}] $b]
             lappend lines ".meas tran f${index}_$b find $probe at=[format %.3fn $time]"
             if {($value >> $b) & 1} {
                 lappend terms "(f${index}_$b < 0.8*vdd)"
