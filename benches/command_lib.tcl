@@ -1,7 +1,7 @@
 # command bench helpers
 
 namespace eval command {
-    namespace export fail read_text environment kit_models run_in need_tools
+    namespace export fail read_text write_text environment transistor_point kit_models run_in need_tools
     variable name bench
 }
 
@@ -21,11 +21,28 @@ proc command::read_text {path} {
     return $text
 }
 
+proc command::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc command::environment {variable} {
     if {![info exists ::env($variable)]} {
         fail "$variable is not set; run this bench through signoff"
     }
     return $::env($variable)
+}
+
+# Run folder, netlists, kit and point that signoff gives a bench that
+# simulates transistors
+proc command::transistor_point {} {
+    set point {}
+    foreach {name variable} {folder SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+                             pdk_root PDK_ROOT corner SIGNOFF_CORNER vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
+        dict set point $name [environment $variable]
+    }
+    return $point
 }
 
 # Load the kit's models in a run folder as signoff does, on one thread

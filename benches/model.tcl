@@ -13,12 +13,6 @@ if {$argc != 1 || $mode ni {fit compare patterns}} {
     exit 2
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Run a program in the run folder with its output in a log
 proc run {log args} {
     global folder
@@ -26,13 +20,8 @@ proc run {log args} {
 }
 
 need_tools {ngspice iverilog vvp}
-set folder [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set pdk_root [environment PDK_ROOT]
-set corner [environment SIGNOFF_CORNER]
-set vdd [environment SIGNOFF_VDD]
-set temp [environment SIGNOFF_TEMP]
+set point [transistor_point]
+dict with point {}
 set title [format "%s, %.2f V, %s C" $corner $vdd $temp]
 puts "model $mode at $title"
 
@@ -76,6 +65,37 @@ if {[catch {
 } fitted]} {
     fail $fitted
 }
+# least wr pulses, by bisection of the pulse width on a slice of two columns
+proc search_run {widths} {
+    global folder includes subcircuits top_lines searches
+    incr searches
+    set deck [model::pulse_deck $includes $subcircuits $top_lines $widths]
+    write_text [file join $folder pulse$searches.sp] [dict get $deck text]
+    set log [run pulse$searches.log ngspice -b pulse$searches.sp]
+    set names [model::pulse_names [dict get $deck writes]]
+    return [model::pulse_results [model::figures $log $names pulse$searches.log] [dict get $deck writes]]
+}
+
+proc search_report {case width pin written} {
+    puts [format "  %-5s %.4f ns at the source, %.4f ns at the pin: %s" $case $width $pin \
+        [expr {$written ? "writes" : "does not write"}]]
+    flush stdout
+}
+
+puts "searching the least wr pulses, address set ahead and address with wr"
+flush stdout
+set searches 0
+if {[catch {
+    set found [model::least_pulses search_run [model::pulse_brackets $fitted] search_report]
+    set fitted [dict merge $fitted [model::least_pulse_values $found]]
+} message]} {
+    fail $message
+}
+dict for {case result} $found {
+    lassign $result pin width failing trials
+    puts [format "  %-5s writes from %.4f ns at the pin, not at %.4f ns, after %d trials" $case $pin $failing $trials]
+}
+
 write_text [file join $folder params.svh] [model::parameter_file $fitted "$title" "benches/model.tcl"]
 foreach {name meaning} $model::parameters {
     puts [format "  %-15s %7.4f ns  %s" $name [dict get $fitted $name] $meaning]
@@ -98,6 +118,7 @@ switch $mode {
         puts [format "write_ns = %.4f" [model::write_time $fitted]]
         puts [format "read_off_ns = %.4f" [dict get $fitted T_READ_OFF]]
         puts [format "wr_min_ns = %.4f" [dict get $fitted T_WR_MIN]]
+        puts [format "wr_min_address_ns = %.4f" [dict get $fitted T_WR_MIN_ADDR]]
         puts [format "setup_ns = %.4f" [dict get $fitted T_SETUP]]
         puts [format "hold_ns = %.4f" [dict get $fitted T_HOLD]]
     }

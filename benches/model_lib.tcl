@@ -21,7 +21,8 @@ namespace eval model {
         T_WRITE_DECODE   "a line to wwl, nand4, select, write gate and word line"
         T_FLIP           "wwl at mid-rail to the cell nodes crossing"
         T_WWL_OFF        "wr fall to wwl at mid-rail"
-        T_WR_MIN         "least wr pulse"
+        T_WR_MIN         "least wr pulse, address set ahead"
+        T_WR_MIN_ADDR    "least wr pulse from the address, address moving with wr"
         T_SETUP          "bit_in setup before the wr fall"
         T_HOLD           "bit_in hold after the wr fall"
     }
@@ -147,11 +148,6 @@ proc model::fit {times read_events write_events} {
     }
     dict set fitted T_RD_LOW_MIN $model::rd_low_least
 
-    # The word line is high for the wr pulse plus T_WWL_OFF less the wr path
-    # delay, and must stay high for the flip.
-    set wr_path [expr {[dict get $fitted T_WR_STROBE] + [dict get $fitted T_WR_GATE]}]
-    dict set fitted T_WR_MIN [expr {max(0.0, $wr_path + [dict get $fitted T_FLIP] - [dict get $fitted T_WWL_OFF])}]
-
     # New data must flip the cell before the word line closes, and must not
     # reach the bit lines before the word line is off.
     set data_slow [tcl::mathfunc::max {*}[dict get $terms data]]
@@ -180,9 +176,7 @@ proc model::write_time {fitted} {
 # Least wr pulses of a parameter set in ns, with the address set ahead of
 # wr and with the address moving with wr
 proc model::least_pulse_figures {fitted} {
-    set write [model::write_time $fitted]
-    return [dict create ahead [dict get $fitted T_WR_MIN] \
-        with [expr {max([dict get $fitted T_WR_MIN], $write - [dict get $fitted T_WWL_OFF])}]]
+    return [dict create ahead [dict get $fitted T_WR_MIN] with [dict get $fitted T_WR_MIN_ADDR]]
 }
 
 # Text of a parameter file
@@ -397,11 +391,72 @@ proc model::write_measures {name row time pulse edge} {
     return $lines
 }
 
+# PWL sources of the four address pins from {time row} edges
+proc model::address_sources {addr_edges} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set edges [lmap edge $addr_edges {list [lindex $edge 0] [expr {([lindex $edge 1] >> $bit) & 1}]}]
+        set kept [list [lindex $edges 0]]
+        foreach edge [lrange $edges 1 end] {
+            if {[lindex $edge 1] != [lindex $kept end 1]} { lappend kept $edge }
+        }
+        lappend lines {*}[model::source addr$bit $kept]
+    }
+    return $lines
+}
+
+# Strobe buffers, decoder, write driver and the extracted column, with the
+# top level's wires and the gates of the other columns on rd_n and on the
+# rows in use
+proc model::slice_blocks {subcircuits top_lines used_rows} {
+    variable copies
+    set rows {}
+    for {set row 0} {$row < 16} {incr row} {
+        lappend rows wwl$row
+    }
+    set row_ports "[join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }]"
+    set lines [list "* strobe buffers of the top level" {*}$top_lines]
+    lappend lines "" "* decoder"
+    lappend lines "xdec addr0 addr1 addr2 addr3 wr_i rd_i rd_n $row_ports vdd vss decoder"
+    lappend lines "" "* write driver and the drawn column, loaded as in the macro"
+    lappend lines "xwd bit_in wbl wbl_b vdd vss write_drv"
+    lappend lines "xcol wbl wbl_b $row_ports rd_n bit_out vdd vss column"
+    lappend lines "cout bit_out vss 10f"
+    lappend lines "" {*}[floorplan::wire_lines "" xdec. vss]
+    lappend lines "xw_bit wbl wbl_b bit_out vss bit_wires"
+    lappend lines "* the next column's wbl, held still by its write driver while reading"
+    lappend lines "xw_next xcol.rbl vss column_neighbour"
+    lappend lines "" {*}[model::column_loads $subcircuits $used_rows $copies]
+    return $lines
+}
+
+# Gates of copies of the other columns on rd_n and on the rows in use
+proc model::column_loads {subcircuits used_rows copies} {
+    set lines [list "* the other $copies columns on rd_n and on the rows in use"]
+    lappend lines {*}[netlist::port_load $subcircuits column rd_n rd_n $copies rd_n]
+    foreach row [lsort -integer -unique $used_rows] {
+        foreach line {wwl rwl rwl_b} {
+            lappend lines {*}[netlist::port_load $subcircuits column $line$row $line$row $copies $line$row]
+        }
+    }
+    return $lines
+}
+
+# .ic lines of a column's cells from one stored bit per row
+proc model::stored_lines {bits {column xcol}} {
+    set lines {}
+    set row 0
+    foreach bit $bits {
+        lappend lines [format ".ic v(%s.xc%d_q)=%s v(%s.xc%d_q_b)=%s" $column $row [expr {$bit ? 0.9 : 0}] $column $row [expr {$bit ? 0 : 0.9}]]
+        incr row
+    }
+    return $lines
+}
+
 # Deck text and the events that model::fit reads
 proc model::slice_deck {includes subcircuits top_lines} {
     variable slot
     variable read_rows
-    variable copies
 
     set lines [list "sram16x16 model slice" ""]
     foreach file $includes { lappend lines ".include $file" }
@@ -482,50 +537,21 @@ proc model::slice_deck {includes subcircuits top_lines} {
 
     # inputs
     lappend lines "* inputs through the kit's buffer"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set edges [lmap edge $addr_edges {list [lindex $edge 0] [expr {([lindex $edge 1] >> $bit) & 1}]}]
-        set kept [list [lindex $edges 0]]
-        foreach edge [lrange $edges 1 end] {
-            if {[lindex $edge 1] != [lindex $kept end 1]} { lappend kept $edge }
-        }
-        lappend lines {*}[model::source addr$bit $kept]
-    }
+    lappend lines {*}[model::address_sources $addr_edges]
     lappend lines {*}[model::source rd $rd_edges]
     lappend lines {*}[model::source wr $wr_edges]
     lappend lines {*}[model::source bit_in $bit_in_edges]
     lappend lines ""
 
     # blocks
-    set rows {}
-    for {set row 0} {$row < 16} {incr row} {
-        lappend rows wwl$row
-    }
-    lappend lines "* strobe buffers of the top level"
-    lappend lines {*}$top_lines
-    lappend lines "" "* decoder"
-    lappend lines "xdec addr0 addr1 addr2 addr3 wr_i rd_i rd_n [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] vdd vss decoder"
-    lappend lines "" "* write driver and the drawn column, loaded as in the macro"
-    lappend lines "xwd bit_in wbl wbl_b vdd vss write_drv"
-    lappend lines "xcol wbl wbl_b [join $rows { }] [join [lmap r $rows {string map {wwl rwl} $r}] { }] [join [lmap r $rows {string map {wwl rwl_b} $r}] { }] rd_n bit_out vdd vss column"
-    lappend lines "cout bit_out vss 10f"
-    lappend lines "" {*}[floorplan::wire_lines "" xdec. vss]
-    lappend lines "xw_bit wbl wbl_b bit_out vss bit_wires"
-    lappend lines "* the next column's wbl, held still by its write driver while reading"
-    lappend lines "xw_next xcol.rbl vss column_neighbour"
-    lappend lines "" "* the other $copies columns on rd_n and on the rows in use"
-    lappend lines {*}[netlist::port_load $subcircuits column rd_n rd_n $copies rd_n]
-    foreach row [lsort -integer -unique [concat $read_rows 8 7]] {
-        foreach line {wwl rwl rwl_b} {
-            lappend lines {*}[netlist::port_load $subcircuits column $line$row $line$row $copies $line$row]
-        }
-    }
+    lappend lines {*}[model::slice_blocks $subcircuits $top_lines [concat $read_rows 8 7]]
 
     # stored data
-    lappend lines "" "* stored data"
+    set stored {}
     for {set row 0} {$row < 16} {incr row} {
-        set bit [model::bit_of $row]
-        lappend lines [format ".ic v(xcol.xc%d_q)=%s v(xcol.xc%d_q_b)=%s" $row [expr {$bit ? 0.9 : 0}] $row [expr {$bit ? 0 : 0.9}]]
+        lappend stored [model::bit_of $row]
     }
+    lappend lines "" "* stored data" {*}[model::stored_lines $stored]
 
     # ngspice can stop on its last step when the stop time is a whole number of steps
     lappend lines "" ".options reltol=1e-4" [format ".tran 20p %.4fn" [expr {$stop + 0.0037}]]
@@ -560,6 +586,355 @@ proc model::slice_names {read_events write_events} {
 }
 
 # ---------------------------------------------------------------- least wr pulse
+# A short wr pulse is cut off before wr_i and the write gate bring wwl to
+# mid-rail, so the least pulse is searched on the slice rather than summed
+# from delays taken with long pulses. A search deck writes one trial pulse
+# of each case still open: with the address set 1 ns ahead of wr, and with
+# the address moving with wr. It carries two extracted columns, which write
+# opposite bits, so every write flips a cell each way.
+namespace eval model {
+    # case, row addressed before, row written, bit written in the first column
+    variable pulse_writes {
+        ahead 7 8 1
+        with 8 7 0
+    }
+    variable pulse_lead 1.0
+    variable pulse_settle 3.0
+    variable pulse_resolution 0.004
+
+    # The search starts from the pulse that a sum of the long-pulse delays
+    # gives, which was 0.71 to 0.79 times the least pulse that writes. The
+    # whole extracted macro needed up to 8 % more than the slice with the
+    # address moving with wr, since its address lines couple to each other,
+    # so the figures are the least pulses found plus 15 %.
+    variable pulse_bracket {1.2 1.6}
+    variable pulse_guard 1.15
+}
+
+# Source widths in ns that bracket each case's least pulse, from the fitted
+# delays: the wr or the address path to wwl, the flip, less the word line's
+# close after wr falls
+proc model::pulse_brackets {fitted} {
+    variable pulse_bracket
+    lassign $pulse_bracket low high
+    set flip_less_off [expr {[dict get $fitted T_FLIP] - [dict get $fitted T_WWL_OFF]}]
+    set brackets {}
+    foreach case {ahead with} path [list \
+        [expr {[dict get $fitted T_WR_STROBE] + [dict get $fitted T_WR_GATE]}] \
+        [expr {max([dict get $fitted T_WR_STROBE] + [dict get $fitted T_WR_GATE],
+                   [dict get $fitted T_ADDR_BUF] + [dict get $fitted T_WRITE_DECODE])}]] {
+        set sum [expr {$path + $flip_less_off}]
+        if {!($sum > 0)} {
+            error "pulse brackets: the $case path sums to [format %.4f $sum] ns"
+        }
+        # ends on a 10 ps grid, so that a delay that moves by a fraction of
+        # a ps between fits leaves every trial the same
+        dict set brackets $case [list [expr {round($low * $sum * 100.0) / 100.0}] \
+            [expr {round($high * $sum * 100.0) / 100.0}]]
+    }
+    return $brackets
+}
+
+# T_WR_MIN and T_WR_MIN_ADDR from the least pin pulses that least_pulses found
+proc model::least_pulse_values {found} {
+    variable pulse_guard
+    set values {}
+    foreach case {ahead with} name {T_WR_MIN T_WR_MIN_ADDR} {
+        if {![dict exists $found $case]} {
+            error "least pulse values: nothing found for $case"
+        }
+        set pin [lindex [dict get $found $case] 0]
+        if {![string is double -strict $pin] || !($pin > 0)} {
+            error "least pulse values: $case has no writing pulse ('$pin')"
+        }
+        dict set values $name [expr {$pulse_guard * $pin}]
+    }
+    return $values
+}
+
+# Deck text of one search run, from source widths in ns by case, and the
+# writes that it holds as {case row bit}
+proc model::pulse_deck {includes subcircuits top_lines widths} {
+    variable pulse_writes
+    variable pulse_lead
+    variable pulse_settle
+
+    foreach case [dict keys $widths] {
+        if {$case ni {ahead with}} {
+            error "pulse deck: unknown case $case"
+        }
+    }
+    set lines [list "sram16x16 least wr pulse" ""]
+    foreach file $includes { lappend lines ".include $file" }
+    lappend lines "" "* supplies" "vdd vdd 0 {vdd}" "vdd_tb vdd_tb 0 {vdd}" "vvss vss 0 0" ""
+
+    # stored data: the opposite of each written bit, a checkerboard elsewhere
+    set stored {}
+    for {set row 0} {$row < 16} {incr row} {
+        lappend stored [expr {$row & 1}]
+    }
+    foreach {case from row bit} $pulse_writes {
+        lset stored $row [expr {!$bit}]
+    }
+
+    # writes of the open cases, one after another
+    set writes {}
+    set measures {}
+    set time 1.0
+    set addr_edges {}
+    set wr_edges {{0 0}}
+    set bit_in_edges {}
+    foreach {case from row bit} $pulse_writes {
+        if {![dict exists $widths $case]} { continue }
+        set width [dict get $widths $case]
+        if {![string is double -strict $width] || !($width > 0.0)} {
+            error "pulse deck: width $width of $case is not a positive time"
+        }
+        set rise [expr {$time + $pulse_lead}]
+        set fall [expr {$rise + $width}]
+        if {$case eq "ahead"} {
+            lappend addr_edges [list 0 $from] [list $time $row]
+        } else {
+            lappend addr_edges [list 0 $from] [list $rise $row]
+        }
+        lappend bit_in_edges [list 0 [expr {!$bit}]] [list $time $bit]
+        lappend wr_edges [list $rise 1] [list $fall 0]
+        set index [llength $writes]
+        set judged [format %.3fn [expr {$fall + $pulse_settle - 0.1}]]
+        lappend measures "* $case: row $row, [format %.4f $width] ns at the source"
+        lappend measures ".meas tran pin$index trig v(wr) val='vdd/2' rise=[expr {$index + 1}] targ v(wr) val='vdd/2' fall=[expr {$index + 1}]"
+        set terms {}
+        foreach c {0 1} written [list $bit [expr {!$bit}]] {
+            lappend measures ".meas tran q${index}_$c find v(xcol$c.xc${row}_q) at=$judged"
+            lappend measures ".meas tran qb${index}_$c find v(xcol$c.xc${row}_q_b) at=$judged"
+            if {$written} {
+                lappend terms "(q${index}_$c > 0.8*vdd) * (qb${index}_$c < 0.2*vdd)"
+            } else {
+                lappend terms "(q${index}_$c < 0.2*vdd) * (qb${index}_$c > 0.8*vdd)"
+            }
+        }
+        lappend measures ".meas tran ok$index param='[join $terms { * }]'"
+        lappend writes [list $case $row $bit]
+        set time [expr {$fall + $pulse_settle}]
+    }
+    if {[llength $writes] == 0} {
+        error "pulse deck: no case to write"
+    }
+
+    # Inputs, blocks and stored data, with rd low. Writes that follow one
+    # another start from the previous one's address and data.
+    set addr_edges [model::joined_edges $addr_edges]
+    set bit_in_edges [model::joined_edges $bit_in_edges]
+    lappend lines "* inputs through the kit's buffer"
+    lappend lines {*}[model::address_sources $addr_edges]
+    lappend lines {*}[model::source rd {{0 0}}]
+    lappend lines {*}[model::source wr $wr_edges]
+    lappend lines {*}[model::source bit_in0 $bit_in_edges]
+    lappend lines {*}[model::source bit_in1 [lmap edge $bit_in_edges {list [lindex $edge 0] [expr {![lindex $edge 1]}]}]]
+    set used [lsort -integer -unique [lmap edge $addr_edges {lindex $edge 1}]]
+    lappend lines "" {*}[model::pulse_blocks $subcircuits $top_lines $used]
+    lappend lines "" "* stored data"
+    lappend lines {*}[model::stored_lines $stored xcol0]
+    lappend lines {*}[model::stored_lines [lmap bit $stored {expr {!$bit}}] xcol1]
+    lappend lines "" ".options reltol=1e-4" [format ".tran 50p %.4fn" [expr {$time + 0.0037}]]
+    lappend lines ".save v(wr) v(wr_i) v(bit_in0) v(bit_in1)"
+    lappend lines "" {*}$measures ".end"
+    return [dict create text "[join $lines \n]\n" writes $writes]
+}
+
+# Blocks of a search deck: the slice's strobe buffers, address buffers,
+# write drivers and two extracted columns, with row decoders for the used
+# rows only. The other rows' decoders are gate loads on the address lines
+# and strobes, and their word lines rest at their idle levels, which halves
+# the devices of each run.
+proc model::pulse_blocks {subcircuits top_lines used_rows} {
+    set lines [list "* strobe buffers of the top level" {*}$top_lines]
+    lappend lines "" "* address buffers, and row decoders of the rows in use"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "xab$bit addr$bit a$bit a_n$bit vdd vss addr_buf"
+    }
+    set row_ports {}
+    foreach line {wwl rwl rwl_b} idle {vss vss vdd} {
+        for {set row 0} {$row < 16} {incr row} {
+            lappend row_ports [expr {$row in $used_rows ? "$line$row" : $idle}]
+        }
+    }
+    foreach row $used_rows {
+        set inputs [lmap bit {0 1 2 3} {expr {($row >> $bit) & 1 ? "a$bit" : "a_n$bit"}}]
+        lappend lines "xrd$row [join $inputs { }] wr_i rd_i rd_n wwl$row rwl$row rwl_b$row vdd vss rowdec"
+    }
+    lappend lines "* the other rows' decoders"
+    set others [expr {16 - [llength $used_rows]}]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        foreach polarity {1 0} {
+            set count 0
+            for {set row 0} {$row < 16} {incr row} {
+                if {$row ni $used_rows && (($row >> $bit) & 1) == $polarity} { incr count }
+            }
+            set node [expr {$polarity ? "a$bit" : "a_n$bit"}]
+            if {$count > 0} {
+                lappend lines {*}[netlist::port_load $subcircuits rowdec a$bit $node $count dec_$node]
+            }
+        }
+    }
+    foreach strobe {wr_i rd_i rd_n} {
+        lappend lines {*}[netlist::port_load $subcircuits rowdec $strobe $strobe $others dec_$strobe]
+    }
+    lappend lines "" "* write drivers and the drawn columns, loaded as in the macro"
+    foreach c {0 1} {
+        lappend lines "xwd$c bit_in$c wbl$c wbl_b$c vdd vss write_drv"
+        lappend lines "xcol$c wbl$c wbl_b$c [join $row_ports { }] rd_n bit_out$c vdd vss column"
+        lappend lines "cout$c bit_out$c vss 10f"
+    }
+    lappend lines "" "* top-level wires between the drawn blocks"
+    lappend lines "xw_bus a_n0 a0 a_n1 a1 a_n2 a2 a_n3 a3 wr_i rd_i rd_n vss decoder_wires"
+    foreach row $used_rows {
+        lappend lines "xw_row$row wwl$row rwl$row rwl_b$row vss row_wires"
+    }
+    foreach c {0 1} {
+        lappend lines "xw_bit$c wbl$c wbl_b$c bit_out$c vss bit_wires"
+    }
+    lappend lines "xw_next0 xcol0.rbl wbl1 column_neighbour" "xw_next1 xcol1.rbl vss column_neighbour"
+    lappend lines "" {*}[model::column_loads $subcircuits $used_rows 14]
+    return $lines
+}
+
+# Edges {time level} with the level at time zero taken from the first, and
+# every later edge that keeps the level dropped
+proc model::joined_edges {edges} {
+    set kept [list [list 0 [lindex $edges 0 1]]]
+    foreach edge [lrange $edges 1 end] {
+        if {[lindex $edge 0] > 0 && [lindex $edge 1] != [lindex $kept end 1]} {
+            lappend kept $edge
+        }
+    }
+    return $kept
+}
+
+# Names that a search deck's log must print
+proc model::pulse_names {writes} {
+    set names {}
+    for {set index 0} {$index < [llength $writes]} {incr index} {
+        lappend names pin$index ok$index
+    }
+    return $names
+}
+
+# Pin width in ns and whether every write of each case took, from a search
+# run's figures. The widest pin pulse of a case stands for it.
+proc model::pulse_results {values writes} {
+    set results {}
+    set index 0
+    foreach write $writes {
+        set case [lindex $write 0]
+        foreach name [list pin$index ok$index] {
+            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+                error "search run: no number for $name"
+            }
+        }
+        set pin [expr {[dict get $values pin$index] * 1e9}]
+        set ok [dict get $values ok$index]
+        if {!($pin > 0)} {
+            error "search run: pin pulse $index is [format %.4f $pin] ns"
+        }
+        if {$ok != 0 && $ok != 1} {
+            error "search run: ok$index is $ok, neither 0 nor 1"
+        }
+        if {[dict exists $results $case]} {
+            lassign [dict get $results $case] widest written
+            dict set results $case [list [expr {max($widest, $pin)}] [expr {$written && $ok == 1}]]
+        } else {
+            dict set results $case [list $pin [expr {$ok == 1}]]
+        }
+        incr index
+    }
+    return $results
+}
+
+# Least pin pulse of each case that writes every bit, by bisection of the
+# source width. brackets gives a low and a high source width in ns by case;
+# simulate is a command that takes source widths by case and returns
+# {pin_ns written} by case. An end of the bracket that no trial has tried
+# is tried last, and the bracket is widened while its low end writes or its
+# high end fails. Returns, by case, {pin_ns width_ns failing_pin_ns trials}.
+proc model::least_pulses {simulate brackets {report {}}} {
+    variable pulse_resolution
+    set state {}
+    dict for {case bracket} $brackets {
+        lassign $bracket low high
+        if {[llength $bracket] != 2 || ![string is double -strict $low] || ![string is double -strict $high]
+            || !($low > 0) || !($high > $low)} {
+            error "least pulse: bracket \"$bracket\" of $case is not two rising positive times"
+        }
+        dict set state $case [dict create low $low high $high low_known 0 high_known 0 \
+            pin "" failing "" trials 0]
+    }
+    while 1 {
+        # the next trial of each open case
+        set widths {}
+        dict for {case entry} $state {
+            dict with entry {
+                if {$high - $low > $pulse_resolution} {
+                    dict set widths $case [expr {($low + $high) / 2.0}]
+                } elseif {!$high_known} {
+                    dict set widths $case $high
+                } elseif {!$low_known} {
+                    dict set widths $case $low
+                }
+            }
+        }
+        if {[dict size $widths] == 0} { break }
+
+        set results [{*}$simulate $widths]
+        dict for {case width} $widths {
+            if {![dict exists $results $case]} {
+                error "least pulse: the run gave nothing for $case"
+            }
+            set result [dict get $results $case]
+            lassign $result pin written
+            if {[llength $result] != 2 || ![string is double -strict $pin] || !($pin > 0) || $written ni {0 1}} {
+                error "least pulse: garbled result for $case: $result"
+            }
+            if {$report ne ""} {
+                {*}$report $case $width $pin $written
+            }
+            set entry [dict get $state $case]
+            dict incr entry trials
+            if {$written} {
+                # a writing low end moves the bracket down
+                if {$width <= [dict get $entry low]} {
+                    if {$width < 0.02} {
+                        error "least pulse: $case writes with a [format %.4f $width] ns pulse"
+                    }
+                    dict set entry low [expr {$width / 1.5}]
+                    dict set entry low_known 0
+                }
+                dict set entry high $width
+                dict set entry high_known 1
+                dict set entry pin $pin
+            } else {
+                # a failing high end moves it up
+                if {$width >= [dict get $entry high]} {
+                    if {$width > 20.0} {
+                        error "least pulse: $case does not write with a [format %.4f $width] ns pulse"
+                    }
+                    dict set entry high [expr {$width * 1.5}]
+                    dict set entry high_known 0
+                }
+                dict set entry low $width
+                dict set entry low_known 1
+                dict set entry failing $pin
+            }
+            dict set state $case $entry
+        }
+    }
+    set result {}
+    dict for {case entry} $state {
+        dict set result $case [list [dict get $entry pin] [dict get $entry high] [dict get $entry failing] [dict get $entry trials]]
+    }
+    return $result
+}
+
 # Source widths in ns that give each target pulse at the pin, from the
 # source and pin widths of a run
 proc model::source_widths {targets sources pins} {

@@ -183,7 +183,7 @@ module patterns;
     task write_word(input [3:0] address, input [15:0] data);
         begin
             move_address(address);
-            pulse_write(address, data, later(dut.T_WR_MIN + 1.0,
+            pulse_write(address, data, later(later(dut.T_WR_MIN, dut.T_WR_MIN_ADDR) + 1.0,
                                              write_done($realtime, addr_time) - $realtime + MARGIN));
             expected[address] = data;
             #(later(dut.T_HOLD, 0.0) + MARGIN);
@@ -277,7 +277,7 @@ module patterns;
 
                 wait_until(finish + MARGIN);
                 judge($sformatf("write-through of word %0d", word), data);
-                wait_until(wr_time + dut.T_WR_MIN + 1.0);
+                wait_until(wr_time + later(dut.T_WR_MIN, dut.T_WR_MIN_ADDR) + 1.0);
                 wr = 1'b0;
                 expected[word] = data;
                 #(later(dut.T_HOLD, 0.0) + MARGIN);
@@ -359,7 +359,7 @@ module patterns;
                 write_word(word, unique_word(word));
 
             // A legal pulse with address and wr on one edge, longer than the setup time
-            width = later(dut.T_WR_MIN + 1.0, write_done(0.0, 0.0) + MARGIN);
+            width = later(later(dut.T_WR_MIN, dut.T_WR_MIN_ADDR) + 1.0, write_done(0.0, 0.0) + MARGIN);
             width = later(width, dut.T_SETUP + MARGIN);
 
             // Rule 1: address moves from word 1 to word 2 under wr
@@ -377,6 +377,22 @@ module patterns;
             #(dut.T_ADDR_BUF + dut.T_WRITE_DECODE);
             pulse_write(4, 16'h4444, dut.T_WR_MIN - 0.02);
             expected[4] = 16'hxxxx;
+            #(rest_gap);
+
+            // Rule 2: wr pulse on word 14 just under the least pulse from the
+            // address, the address moving with wr and bit_in set a setup time ahead
+            bit_in = 16'hEEEE;
+            #(dut.T_SETUP + MARGIN);
+            pulse_write(14, 16'hEEEE, dut.T_WR_MIN_ADDR - 0.02);
+            expected[14] = 16'hxxxx;
+            #(rest_gap);
+
+            // Rule 2: the least pulse from the address, rounded up to the 1 ps
+            // step, writes word 15 with the address moving with wr
+            bit_in = 16'hFEFE;
+            #(dut.T_SETUP + MARGIN);
+            pulse_write(15, 16'hFEFE, later(dut.T_WR_MIN, $ceil(dut.T_WR_MIN_ADDR * 1000.0) / 1000.0));
+            expected[15] = 16'hFEFE;
             #(rest_gap);
 
             // Rule 3: bits 3 to 0 of word 5 move inside the setup time
@@ -496,8 +512,8 @@ module patterns;
             if (dut.T_RD_LOW_MIN > SHORT_GAP)
                 $fatal(1, "patterns: the least rd-low time %0.3f ns is over the 1 ns gap of the patterns",
                        dut.T_RD_LOW_MIN);
-            if (dut.T_WR_MIN < 0.05 || dut.T_SETUP < 0.01)
-                $fatal(1, "patterns: T_WR_MIN or T_SETUP is too small to place a violation inside it");
+            if (dut.T_WR_MIN < 0.05 || dut.T_WR_MIN_ADDR < 0.05 || dut.T_SETUP < 0.01)
+                $fatal(1, "patterns: T_WR_MIN, T_WR_MIN_ADDR or T_SETUP is too small to place a violation inside it");
         end
     endtask
 

@@ -9,20 +9,9 @@ namespace import command::*
 set command::name pulse
 set flat 1
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 need_tools {ngspice}
-set folder [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set pdk_root [environment PDK_ROOT]
-set corner [environment SIGNOFF_CORNER]
-set vdd [environment SIGNOFF_VDD]
-set temp [environment SIGNOFF_TEMP]
+set point [transistor_point]
+dict with point {}
 puts [format "least wr pulse at %s, %.2f V, %s C" $corner $vdd $temp]
 command::kit_models $folder $pdk_root
 set stdcell [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]

@@ -233,7 +233,7 @@ if {[catch {
             read_off "read-off time" T_READ_OFF
             rd_low "least rd-low time" T_RD_LOW_MIN
             wr_pulse "least wr pulse, address set ahead" T_WR_MIN
-            wr_with_address "least wr pulse, address with wr" "write time less T_WWL_OFF"
+            wr_with_address "least wr pulse from the address, address with wr" T_WR_MIN_ADDR
             address_setup "address setup to wr rising" "by design"
             address_hold "address hold after wr falling" "by design"
             setup "bit_in setup to wr falling" T_SETUP

@@ -310,6 +310,12 @@ Findings while building the timed model
        point.
      - model_params_current at tt, ss and ff; model_params_current_slow at
        ss in both ranges at -40 and 105 C
+   * - M4
+     - A wr pulse of the datasheets' least wr pulse wrote no bit of the
+       whole extracted macro, while the model stored the word.
+     - breaks function
+     - Both least pulses found by bisection on the slice, plus 15 %.
+     - least_wr_pulse, least_wr_pulse_slow; model_patterns
 
 Review of the plan to draw the whole macro
 ------------------------------------------

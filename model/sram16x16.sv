@@ -32,6 +32,7 @@ module sram16x16 (
     parameter real T_FLIP         = `SRAM16X16_T_FLIP;
     parameter real T_WWL_OFF      = `SRAM16X16_T_WWL_OFF;
     parameter real T_WR_MIN       = `SRAM16X16_T_WR_MIN;
+    parameter real T_WR_MIN_ADDR  = `SRAM16X16_T_WR_MIN_ADDR;
     parameter real T_SETUP        = `SRAM16X16_T_SETUP;
     parameter real T_HOLD         = `SRAM16X16_T_HOLD;
 
@@ -253,10 +254,10 @@ module sram16x16 (
                                     $realtime - wr_rise_time, T_WR_MIN, write_address));
                 cancel_write;
                 store_word(write_address, 16'hxxxx);
-            end else if (pulse_live && write_pending && $realtime + T_WWL_OFF < write_due - SAME_TIME) begin
-                // Rule 2: wwl closes before the cell flips
-                violation($sformatf("wwl closes %0.3f ns before the cell flips, word %0d is X",
-                                    write_due - $realtime - T_WWL_OFF, write_address));
+            end else if (pulse_live && $realtime - addr_time < T_WR_MIN_ADDR - SAME_TIME) begin
+                // Rule 2: wr falls too soon after the address arrived
+                violation($sformatf("wr fell %0.3f ns after the address arrived, less than %0.3f ns, word %0d is X",
+                                    $realtime - addr_time, T_WR_MIN_ADDR, write_address));
                 cancel_write;
                 store_word(write_address, 16'hxxxx);
             end else if (pulse_live) begin

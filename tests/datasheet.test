@@ -107,12 +107,12 @@ test parameter-set {a set is found by range, corner and temperature} -body {
 test timing-rise-slower {read access takes a one's read when it is the slower} -body {
     set timing [datasheet::timing [datasheet::parameter_set [file join $cases params] full tt 25]]
     lmap name {read_access write_time write_through wr_pulse wr_with_address setup} {format %.3f [dict get $timing $name]}
-} -result {1.600 1.000 2.600 0.300 0.600 0.600}
+} -result {1.600 1.000 2.600 0.300 0.345 0.600}
 
 test timing-fall-slower {read access takes a zero's read when it is the slower} -body {
     set timing [datasheet::timing [datasheet::parameter_set [file join $cases params] low tt 25]]
     lmap name {read_access write_through wr_pulse wr_with_address} {format %.3f [dict get $timing $name]}
-} -result {1.800 2.800 0.700 0.700}
+} -result {1.800 2.800 0.700 0.805}
 
 test parameter-set-missing {a missing set fails} -body {
     datasheet::parameter_set [file join $cases params] low ff 105

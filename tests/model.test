@@ -161,7 +161,7 @@ test figures-twice {a wanted measure printed twice fails} -body {
 test fit-known {chosen terms come back from the slice's crossing times} -body {
     set fitted [model::fit [synthetic_times $terms $read_events $write_events] $read_events $write_events]
     rounded $fitted
-} -result [rounded [dict merge $terms {T_RD_LOW_MIN 1.0 T_WR_MIN 0.19 T_SETUP 0.5 T_HOLD 0.0}]]
+} -result [rounded [dict merge $terms {T_RD_LOW_MIN 1.0 T_SETUP 0.5 T_HOLD 0.0}]]
 
 test fit-hold {hold is the wr fall to wwl at 10 % less the fastest data delay} -body {
     set fitted [model::fit [synthetic_times $terms $read_events $write_events {0.25 0.2} 0.3] $read_events $write_events]
@@ -212,22 +212,132 @@ test equations {read access and write time add the later path to the rest} -body
 } -result {0.9200 0.8400 0.5500}
 
 test parameter-file {the parameter file defines every parameter} -body {
-    set text [model::parameter_file [dict merge $terms {T_RD_LOW_MIN 1.0 T_WR_MIN 0.19 T_SETUP 0.5 T_HOLD 0.0}] "tt" test]
-    list [regexp -all {`define SRAM16X16_T_\w+ +[0-9.]+} $text] [regexp {SRAM16X16_T_READ_DECODE +0\.3500} $text]
-} -result {18 1}
+    set text [model::parameter_file [dict merge $terms {T_RD_LOW_MIN 1.0 T_WR_MIN 0.19 T_WR_MIN_ADDR 0.25 T_SETUP 0.5 T_HOLD 0.0}] "tt" test]
+    list [regexp -all {`define SRAM16X16_T_\w+ +[0-9.]+} $text] [regexp {SRAM16X16_T_READ_DECODE +0\.3500} $text] \
+        [regexp {SRAM16X16_T_WR_MIN_ADDR +0\.2500} $text]
+} -result {19 1 1}
 
 test parameter-file-missing {a parameter file without every value fails} -body {
     model::parameter_file $terms "tt" test
 } -returnCodes error -result {parameter file: no value for T_RD_LOW_MIN}
 
-test least-pulse-figures {the address-with pulse is the write time less T_WWL_OFF, or T_WR_MIN if longer} -body {
-    set fitted [dict merge $terms {T_WR_MIN 0.19}]
-    set late [model::least_pulse_figures $fitted]
-    set early [model::least_pulse_figures [dict replace $fitted T_WR_MIN 0.40]]
-    list [rounded $late] [rounded $early]
-} -result {{ahead 0.1900 with 0.3500} {ahead 0.4000 with 0.4000}}
+test least-pulse-figures {each case takes its own parameter} -body {
+    model::least_pulse_figures [dict merge $terms {T_WR_MIN 0.19 T_WR_MIN_ADDR 0.25}]
+} -result {ahead 0.19 with 0.25}
 
 # ---------------------------------------------------------------- least wr pulse
+# A stand-in for the search runs: a case writes from its threshold at the
+# pin, which lies 5 ps above the source, and every call is counted
+proc fake_run {thresholds widths} {
+    incr ::fake_runs
+    set results {}
+    dict for {case width} $widths {
+        set pin [expr {$width + 0.005}]
+        dict set results $case [list $pin [expr {$pin >= [dict get $thresholds $case] ? 1 : 0}]]
+    }
+    return $results
+}
+
+proc found_pins {found} {
+    set pins {}
+    dict for {case result} $found {
+        lassign $result pin width failing
+        dict set pins $case [format "%.3f %.3f" $pin $failing]
+    }
+    return $pins
+}
+
+test pulse-brackets-known {each case's bracket is 1.2 to 1.6 times its path sum, on a 10 ps grid} -body {
+    set brackets [model::pulse_brackets $terms]
+    set moved [model::pulse_brackets [dict replace $terms T_FLIP 0.1002]]
+    list [dict map {case bracket} $brackets {lmap value $bracket {format %.4f $value}}] [expr {$moved eq $brackets}]
+} -result {{ahead {0.2300 0.3000} with {0.4200 0.5600}} 1}
+
+test pulse-brackets-negative {a path that sums to no time fails} -body {
+    model::pulse_brackets [dict replace $terms T_WWL_OFF 2.0]
+} -returnCodes error -result {pulse brackets: the ahead path sums to -1.6100 ns}
+
+test least-pulses-known {the search lands within 4 ps above each threshold, unequal either way} -body {
+    set ::fake_runs 0
+    set first [model::least_pulses {fake_run {ahead 0.50 with 0.62}} {ahead {0.45 0.60} with {0.55 0.75}}]
+    set second [model::least_pulses {fake_run {ahead 0.62 with 0.50}} {ahead {0.55 0.75} with {0.45 0.60}}]
+    set checks {}
+    foreach found [list $first $second] thresholds {{ahead 0.50 with 0.62} {ahead 0.62 with 0.50}} {
+        dict for {case result} $found {
+            lassign $result pin width failing
+            set threshold [dict get $thresholds $case]
+            lappend checks [expr {$pin >= $threshold && $pin - $threshold <= 0.004 && $failing < $threshold
+                                  && $pin - $failing <= 0.004}]
+        }
+    }
+    list $checks [expr {$::fake_runs <= 12}]
+} -result {{1 1 1 1} 1}
+
+test least-pulses-widen {a bracket that writes at its low end or fails at its high end is widened} -body {
+    set found [model::least_pulses {fake_run {ahead 0.20 with 1.50}} {ahead {0.45 0.60} with {0.45 0.60}}]
+    dict map {case result} $found {
+        lassign $result pin width failing
+        expr {$pin >= [dict get {ahead 0.20 with 1.50} $case] && $pin - $failing <= 0.004}
+    }
+} -result {ahead 1 with 1}
+
+test least-pulses-never {a case that no pulse up to 20 ns writes fails} -body {
+    model::least_pulses {fake_run {ahead 50.0}} {ahead {0.45 0.60}}
+} -returnCodes error -match glob -result {least pulse: ahead does not write with a * ns pulse}
+
+test least-pulses-always {a case that every pulse writes fails} -body {
+    model::least_pulses {fake_run {ahead 0.0}} {ahead {0.45 0.60}}
+} -returnCodes error -match glob -result {least pulse: ahead writes with a * ns pulse}
+
+proc garbled_run {widths} { return {ahead {0.5 maybe}} }
+proc missing_run {widths} { return {} }
+
+test least-pulses-garbled {a garbled or missing run result fails} -body {
+    list [catch {model::least_pulses garbled_run {ahead {0.45 0.60}}} one] $one \
+        [catch {model::least_pulses missing_run {ahead {0.45 0.60}}} two] $two
+} -result {1 {least pulse: garbled result for ahead: 0.5 maybe} 1 {least pulse: the run gave nothing for ahead}}
+
+test least-pulses-bracket {a bracket that does not rise fails} -body {
+    model::least_pulses {fake_run {ahead 0.5}} {ahead {0.60 0.45}}
+} -returnCodes error -result {least pulse: bracket "0.60 0.45" of ahead is not two rising positive times}
+
+test least-pulse-values {each figure is its own case's pin pulse plus 15 %, unequal either way} -body {
+    list [rounded [model::least_pulse_values {ahead {0.50 0.49 0.497 6} with {0.60 0.59 0.597 6}}]] \
+        [rounded [model::least_pulse_values {ahead {0.60 0.59 0.597 6} with {0.50 0.49 0.497 6}}]]
+} -result {{T_WR_MIN 0.5750 T_WR_MIN_ADDR 0.6900} {T_WR_MIN 0.6900 T_WR_MIN_ADDR 0.5750}}
+
+test least-pulse-values-none {a case without a writing pulse fails} -body {
+    model::least_pulse_values {ahead {"" 0.6 0.5 3} with {0.60 0.59 0.597 6}}
+} -returnCodes error -result {least pulse values: ahead has no writing pulse ('')}
+
+test pulse-results-known {the widest pin stands for a case, and one unwritten cell fails it} -body {
+    set writes {{ahead 8 1} {with 7 0}}
+    lmap results [list [model::pulse_results {pin0 0.5e-9 ok0 1 pin1 0.61e-9 ok1 0} $writes] \
+        [model::pulse_results {pin0 0.5e-9 ok0 1 pin1 0.52e-9 ok1 0 pin2 0.51e-9 ok2 1} {{ahead 8 1} {ahead 2 0} {with 7 0}}]] {
+        dict map {case result} $results {format "%.3f %d" {*}$result}
+    }
+} -result {{ahead {0.500 1} with {0.610 0}} {ahead {0.520 0} with {0.510 1}}}
+
+test pulse-results-garbled {a judgement other than 0 or 1, or a missing pin, fails} -body {
+    list [catch {model::pulse_results {pin0 0.5e-9 ok0 0.5} {{ahead 8 1}}} one] $one \
+        [catch {model::pulse_results {ok0 1} {{ahead 8 1}}} two] $two
+} -result {1 {search run: ok0 is 0.5, neither 0 nor 1} 1 {search run: no number for pin0}}
+
+test pulse-deck-writes {one write for each open case, two columns judged each way} -body {
+    set subcircuits [netlist::subcircuits [read_file [file join $cases pulse_cells.spi]]]
+    set deck [model::pulse_deck {header.spice} $subcircuits {"xswr wr wr_i vdd vss strobe_wr"} {with 0.6}]
+    set text [dict get $deck text]
+    list [dict get $deck writes] [regexp -all -inline -line {^\.meas tran ok\d+ .*$} $text] \
+        [regexp -all -inline -line {^xrd\d+ .*$} $text] [regexp -inline -line {^v_wr .*$} $text]
+} -result [list {{with 7 0}} \
+    {{.meas tran ok0 param='(q0_0 < 0.2*vdd) * (qb0_0 > 0.8*vdd) * (q0_1 > 0.8*vdd) * (qb0_1 < 0.2*vdd)'}} \
+    {{xrd7 a0 a1 a2 a_n3 wr_i rd_i rd_n wwl7 rwl7 rwl_b7 vdd vss rowdec} {xrd8 a_n0 a_n1 a_n2 a3 wr_i rd_i rd_n wwl8 rwl8 rwl_b8 vdd vss rowdec}} \
+    {{v_wr in_wr 0 pwl(0 0 2.000n 0 2.050n {vdd} 2.600n {vdd} 2.650n 0)}}]
+
+test pulse-deck-unknown {an unknown case or a width that is no time fails} -body {
+    list [catch {model::pulse_deck {} {} {} {late 0.6}} one] $one [catch {model::pulse_deck {} {} {} {ahead -1}} two] $two
+} -result {1 {pulse deck: unknown case late} 1 {pulse deck: width -1 of ahead is not a positive time}}
+
 test source-widths-known {each source is its target less its own pin offset} -body {
     lmap width [model::source_widths {0.5 0.6} {0.5 0.6} {0.505 0.597}] {format %.4f $width}
 } -result {0.4950 0.6030}
@@ -403,7 +513,7 @@ test set-name {supply range, corner and temperature name a set} -body {
         [model::set_name ff 1.05 -40]
 } -result {full_ss_m40 low_ss_105 full_tt_25 low_ff_m40}
 
-set full_set [dict merge $terms {T_RD_LOW_MIN 1.0 T_WR_MIN 0.19 T_SETUP 0.5 T_HOLD 0.0}]
+set full_set [dict merge $terms {T_RD_LOW_MIN 1.0 T_WR_MIN 0.19 T_WR_MIN_ADDR 0.25 T_SETUP 0.5 T_HOLD 0.0}]
 
 test parameter-file-round-trip {a written set reads back} -body {
     lsort -stride 2 [rounded [model::read_parameter_file [model::parameter_file $full_set tt test] set]]

@@ -9,14 +9,15 @@
 `define SRAM16X16_T_RBL_RISE        0.3325  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.2194  // rwl to rbl at mid-rail, reading a zero
 `define SRAM16X16_T_OUT_RISE        0.1962  // rbl to bit_out at mid-rail, rising
-`define SRAM16X16_T_OUT_FALL        0.1080  // rbl to bit_out at mid-rail, falling
+`define SRAM16X16_T_OUT_FALL        0.1079  // rbl to bit_out at mid-rail, falling
 `define SRAM16X16_T_READ_OFF        1.1939  // rd fall to bit_out below 10 % of vdd
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
 `define SRAM16X16_T_WR_STROBE       0.1942  // wr to wr_i, strobe buffer
 `define SRAM16X16_T_WR_GATE         0.1966  // wr_i to wwl, write gate and word line
-`define SRAM16X16_T_WRITE_DECODE    0.3674  // a line to wwl, nand4, select, write gate and word line
+`define SRAM16X16_T_WRITE_DECODE    0.3672  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.0885  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.1961  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.2832  // least wr pulse
-`define SRAM16X16_T_SETUP           0.4643  // bit_in setup before the wr fall
+`define SRAM16X16_T_WR_MIN          0.4395  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.4792  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_SETUP           0.4646  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

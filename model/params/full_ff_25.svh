@@ -5,7 +5,7 @@
 `define SRAM16X16_T_RD_STROBE       0.1611  // rd to rd_i, strobe buffer
 `define SRAM16X16_T_RD_GATE         0.1514  // rd_i to rwl, read gate and word line
 `define SRAM16X16_T_ADDR_BUF        0.0724  // addr to the rising a or a_n line, address buffer
-`define SRAM16X16_T_READ_DECODE     0.3026  // a line to rwl, nand4, select, read gate and word line
+`define SRAM16X16_T_READ_DECODE     0.3027  // a line to rwl, nand4, select, read gate and word line
 `define SRAM16X16_T_RBL_RISE        0.3121  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.2022  // rwl to rbl at mid-rail, reading a zero
 `define SRAM16X16_T_OUT_RISE        0.1892  // rbl to bit_out at mid-rail, rising
@@ -16,7 +16,8 @@
 `define SRAM16X16_T_WR_GATE         0.1865  // wr_i to wwl, write gate and word line
 `define SRAM16X16_T_WRITE_DECODE    0.3410  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.0857  // wwl at mid-rail to the cell nodes crossing
-`define SRAM16X16_T_WWL_OFF         0.1862  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.2667  // least wr pulse
-`define SRAM16X16_T_SETUP           0.4232  // bit_in setup before the wr fall
+`define SRAM16X16_T_WWL_OFF         0.1861  // wr fall to wwl at mid-rail
+`define SRAM16X16_T_WR_MIN          0.4144  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.4489  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_SETUP           0.4233  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -9,7 +9,7 @@
 `define SRAM16X16_T_RBL_RISE        0.7690  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.5101  // rwl to rbl at mid-rail, reading a zero
 `define SRAM16X16_T_OUT_RISE        0.5323  // rbl to bit_out at mid-rail, rising
-`define SRAM16X16_T_OUT_FALL        0.3276  // rbl to bit_out at mid-rail, falling
+`define SRAM16X16_T_OUT_FALL        0.3275  // rbl to bit_out at mid-rail, falling
 `define SRAM16X16_T_READ_OFF        2.3982  // rd fall to bit_out below 10 % of vdd
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
 `define SRAM16X16_T_WR_STROBE       0.3831  // wr to wr_i, strobe buffer
@@ -17,6 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    0.7409  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.2070  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.4446  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.5730  // least wr pulse
+`define SRAM16X16_T_WR_MIN          0.9004  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.9834  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           1.0030  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

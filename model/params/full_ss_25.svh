@@ -6,7 +6,7 @@
 `define SRAM16X16_T_RD_GATE         0.3309  // rd_i to rwl, read gate and word line
 `define SRAM16X16_T_ADDR_BUF        0.1722  // addr to the rising a or a_n line, address buffer
 `define SRAM16X16_T_READ_DECODE     0.6655  // a line to rwl, nand4, select, read gate and word line
-`define SRAM16X16_T_RBL_RISE        0.7510  // rwl to rbl at mid-rail, reading a one
+`define SRAM16X16_T_RBL_RISE        0.7509  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.5069  // rwl to rbl at mid-rail, reading a zero
 `define SRAM16X16_T_OUT_RISE        0.5803  // rbl to bit_out at mid-rail, rising
 `define SRAM16X16_T_OUT_FALL        0.3650  // rbl to bit_out at mid-rail, falling
@@ -17,6 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    0.7202  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.2084  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.4469  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.5614  // least wr pulse
+`define SRAM16X16_T_WR_MIN          0.8913  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.9652  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           0.9614  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

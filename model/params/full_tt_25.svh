@@ -14,9 +14,10 @@
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
 `define SRAM16X16_T_WR_STROBE       0.2507  // wr to wr_i, strobe buffer
 `define SRAM16X16_T_WR_GATE         0.2709  // wr_i to wwl, write gate and word line
-`define SRAM16X16_T_WRITE_DECODE    0.4754  // a line to wwl, nand4, select, write gate and word line
+`define SRAM16X16_T_WRITE_DECODE    0.4755  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.1279  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.2760  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.3735  // least wr pulse
-`define SRAM16X16_T_SETUP           0.6008  // bit_in setup before the wr fall
+`define SRAM16X16_T_WR_MIN          0.5827  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.6318  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_SETUP           0.6009  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -5,10 +5,10 @@
 `define SRAM16X16_T_RD_STROBE       0.2493  // rd to rd_i, strobe buffer
 `define SRAM16X16_T_RD_GATE         0.2376  // rd_i to rwl, read gate and word line
 `define SRAM16X16_T_ADDR_BUF        0.1123  // addr to the rising a or a_n line, address buffer
-`define SRAM16X16_T_READ_DECODE     0.4849  // a line to rwl, nand4, select, read gate and word line
+`define SRAM16X16_T_READ_DECODE     0.4847  // a line to rwl, nand4, select, read gate and word line
 `define SRAM16X16_T_RBL_RISE        0.4951  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.3273  // rwl to rbl at mid-rail, reading a zero
-`define SRAM16X16_T_OUT_RISE        0.3228  // rbl to bit_out at mid-rail, rising
+`define SRAM16X16_T_OUT_RISE        0.3229  // rbl to bit_out at mid-rail, rising
 `define SRAM16X16_T_OUT_FALL        0.1753  // rbl to bit_out at mid-rail, falling
 `define SRAM16X16_T_READ_OFF        1.5384  // rd fall to bit_out below 10 % of vdd
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
@@ -17,6 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    0.5384  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.1355  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.2869  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.4188  // least wr pulse
+`define SRAM16X16_T_WR_MIN          0.6422  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.7036  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           0.6622  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

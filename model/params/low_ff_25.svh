@@ -4,19 +4,20 @@
 // All values in ns.
 `define SRAM16X16_T_RD_STROBE       0.2437  // rd to rd_i, strobe buffer
 `define SRAM16X16_T_RD_GATE         0.2345  // rd_i to rwl, read gate and word line
-`define SRAM16X16_T_ADDR_BUF        0.1116  // addr to the rising a or a_n line, address buffer
+`define SRAM16X16_T_ADDR_BUF        0.1118  // addr to the rising a or a_n line, address buffer
 `define SRAM16X16_T_READ_DECODE     0.4730  // a line to rwl, nand4, select, read gate and word line
 `define SRAM16X16_T_RBL_RISE        0.4866  // rwl to rbl at mid-rail, reading a one
-`define SRAM16X16_T_RBL_FALL        0.3189  // rwl to rbl at mid-rail, reading a zero
+`define SRAM16X16_T_RBL_FALL        0.3190  // rwl to rbl at mid-rail, reading a zero
 `define SRAM16X16_T_OUT_RISE        0.3352  // rbl to bit_out at mid-rail, rising
 `define SRAM16X16_T_OUT_FALL        0.1935  // rbl to bit_out at mid-rail, falling
 `define SRAM16X16_T_READ_OFF        1.3073  // rd fall to bit_out below 10 % of vdd
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
 `define SRAM16X16_T_WR_STROBE       0.2663  // wr to wr_i, strobe buffer
 `define SRAM16X16_T_WR_GATE         0.2969  // wr_i to wwl, write gate and word line
-`define SRAM16X16_T_WRITE_DECODE    0.5240  // a line to wwl, nand4, select, write gate and word line
+`define SRAM16X16_T_WRITE_DECODE    0.5239  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.1367  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.2865  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.4134  // least wr pulse
-`define SRAM16X16_T_SETUP           0.6278  // bit_in setup before the wr fall
+`define SRAM16X16_T_WR_MIN          0.6347  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.6928  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_SETUP           0.6273  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

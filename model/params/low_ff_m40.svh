@@ -8,15 +8,16 @@
 `define SRAM16X16_T_READ_DECODE     0.4707  // a line to rwl, nand4, select, read gate and word line
 `define SRAM16X16_T_RBL_RISE        0.4674  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.3213  // rwl to rbl at mid-rail, reading a zero
-`define SRAM16X16_T_OUT_RISE        0.3506  // rbl to bit_out at mid-rail, rising
+`define SRAM16X16_T_OUT_RISE        0.3505  // rbl to bit_out at mid-rail, rising
 `define SRAM16X16_T_OUT_FALL        0.2107  // rbl to bit_out at mid-rail, falling
-`define SRAM16X16_T_READ_OFF        1.1598  // rd fall to bit_out below 10 % of vdd
+`define SRAM16X16_T_READ_OFF        1.1596  // rd fall to bit_out below 10 % of vdd
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
-`define SRAM16X16_T_WR_STROBE       0.2540  // wr to wr_i, strobe buffer
-`define SRAM16X16_T_WR_GATE         0.2968  // wr_i to wwl, write gate and word line
-`define SRAM16X16_T_WRITE_DECODE    0.5132  // a line to wwl, nand4, select, write gate and word line
-`define SRAM16X16_T_FLIP            0.1387  // wwl at mid-rail to the cell nodes crossing
-`define SRAM16X16_T_WWL_OFF         0.2884  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.4011  // least wr pulse
-`define SRAM16X16_T_SETUP           0.5996  // bit_in setup before the wr fall
+`define SRAM16X16_T_WR_STROBE       0.2539  // wr to wr_i, strobe buffer
+`define SRAM16X16_T_WR_GATE         0.2970  // wr_i to wwl, write gate and word line
+`define SRAM16X16_T_WRITE_DECODE    0.5133  // a line to wwl, nand4, select, write gate and word line
+`define SRAM16X16_T_FLIP            0.1388  // wwl at mid-rail to the cell nodes crossing
+`define SRAM16X16_T_WWL_OFF         0.2885  // wr fall to wwl at mid-rail
+`define SRAM16X16_T_WR_MIN          0.6201  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.6772  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_SETUP           0.5997  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

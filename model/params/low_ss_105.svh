@@ -8,7 +8,7 @@
 `define SRAM16X16_T_READ_DECODE     0.9540  // a line to rwl, nand4, select, read gate and word line
 `define SRAM16X16_T_RBL_RISE        1.0676  // rwl to rbl at mid-rail, reading a one
 `define SRAM16X16_T_RBL_FALL        0.7428  // rwl to rbl at mid-rail, reading a zero
-`define SRAM16X16_T_OUT_RISE        0.8226  // rbl to bit_out at mid-rail, rising
+`define SRAM16X16_T_OUT_RISE        0.8225  // rbl to bit_out at mid-rail, rising
 `define SRAM16X16_T_OUT_FALL        0.5173  // rbl to bit_out at mid-rail, falling
 `define SRAM16X16_T_READ_OFF        3.1006  // rd fall to bit_out below 10 % of vdd
 `define SRAM16X16_T_RD_LOW_MIN      1.0000  // least rd-low time between reads
@@ -17,6 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    1.0285  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.2932  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.6211  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.7876  // least wr pulse
+`define SRAM16X16_T_WR_MIN          1.2414  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     1.3619  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           1.3896  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -7,7 +7,7 @@
 `define SRAM16X16_T_ADDR_BUF        0.2663  // addr to the rising a or a_n line, address buffer
 `define SRAM16X16_T_READ_DECODE     1.0317  // a line to rwl, nand4, select, read gate and word line
 `define SRAM16X16_T_RBL_RISE        1.0557  // rwl to rbl at mid-rail, reading a one
-`define SRAM16X16_T_RBL_FALL        0.8612  // rwl to rbl at mid-rail, reading a zero
+`define SRAM16X16_T_RBL_FALL        0.8613  // rwl to rbl at mid-rail, reading a zero
 `define SRAM16X16_T_OUT_RISE        0.9994  // rbl to bit_out at mid-rail, rising
 `define SRAM16X16_T_OUT_FALL        0.7247  // rbl to bit_out at mid-rail, falling
 `define SRAM16X16_T_READ_OFF        2.7311  // rd fall to bit_out below 10 % of vdd
@@ -17,6 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    1.0665  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.3209  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.6910  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.7837  // least wr pulse
-`define SRAM16X16_T_SETUP           1.3905  // bit_in setup before the wr fall
+`define SRAM16X16_T_WR_MIN          1.2737  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     1.4205  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_SETUP           1.3906  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -17,5 +17,6 @@
 `define SRAM16X16_T_FLIP            0.2000  // test
 `define SRAM16X16_T_WWL_OFF         0.4000  // test
 `define SRAM16X16_T_WR_MIN          0.3000  // test
+`define SRAM16X16_T_WR_MIN_ADDR     0.3450  // test
 `define SRAM16X16_T_SETUP           0.6000  // test
 `define SRAM16X16_T_HOLD            0.0000  // test

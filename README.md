@@ -283,8 +283,17 @@ Every term is fitted from one simulation of a slice of the macro: the
 decoder, both strobe buffers, one write driver and one extracted column,
 with the other 15 columns' gates and wires (read from the extraction) on
 the rows in use and on rd_n. `benches/model.tcl` writes and runs the slice
-and fits the terms (`benches/model_lib.tcl`). Three benches of
-`signoff/sram16x16.toml` use it:
+and fits the terms (`benches/model_lib.tcl`). The two least wr pulses are
+not summed from these terms, because a short pulse ends before the slowly
+rising wr_i brings wwl to mid-rail. The fit finds each by bisection to
+4 ps on a second slice, which keeps the row decoders of its two rows (the
+others are gate loads) and two extracted columns that write opposite bits:
+the least pulse at the wr pin that writes both, with the address set 1 ns
+ahead of wr (T_WR_MIN) and with the address moving with wr (T_WR_MIN_ADDR,
+counted from the address). Each figure is that pulse plus 15 %, because
+the whole extracted macro needs up to 8 % more than the slice when the
+address moves with wr (`doc/failures.md`, A least wr pulse that wrote
+nothing). Three benches of `signoff/sram16x16.toml` use the fit:
 
 | Bench | What it does | Rows |
 |---|---|---|

@@ -54,9 +54,10 @@ when wr rises and must stay stable until wr has fallen. The addressed word
 takes bit_in within the write time. bit_in must be stable from the bit_in
 setup time before wr falls. It may change at the instant wr falls, because
 the write driver delays the data until the word line has closed. The wr
-pulse must last at least the least wr pulse. If the address changes on wr's
-rising edge, the word line waits for the decoder, so the pulse must last the
-longer time given for that case.
+pulse must last at least T_WR_MIN, and wr must fall no sooner than
+T_WR_MIN_ADDR after the address arrived. An address that changes on wr's
+rising edge makes the word line wait for the decoder, so that case needs the
+longer time.
 
 **Write-through.** With rd and wr both high on one word, the word being
 written is read. bit_out shows the new data after the write time plus the
@@ -105,8 +106,8 @@ the range, which is the figure to design to.
 | write-through time | write time plus read access | 3.22 | 3.27 | 3.27 | 1.95 | 2.02 | 2.09 | 1.31 | 1.38 | 1.46 | 3.27 |
 | read-off time | T_READ_OFF | 1.97 | 2.15 | 2.40 | 1.19 | 1.35 | 1.60 | 0.84 | 0.98 | 1.19 | 2.40 |
 | least rd-low time | T_RD_LOW_MIN | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least wr pulse, address set ahead | T_WR_MIN | 0.53 | 0.56 | 0.57 | 0.35 | 0.37 | 0.39 | 0.25 | 0.27 | 0.28 | 0.57 |
-| least wr pulse, address with wr | write time less T_WWL_OFF | 0.63 | 0.65 | 0.68 | 0.42 | 0.43 | 0.46 | 0.30 | 0.31 | 0.34 | 0.68 |
+| least wr pulse, address set ahead | T_WR_MIN | 0.85 | 0.89 | 0.90 | 0.56 | 0.58 | 0.61 | 0.39 | 0.41 | 0.44 | 0.90 |
+| least wr pulse from the address, address with wr | T_WR_MIN_ADDR | 0.93 | 0.97 | 0.98 | 0.60 | 0.63 | 0.66 | 0.42 | 0.45 | 0.48 | 0.98 |
 | address setup to wr rising | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | address hold after wr falling | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | bit_in setup to wr falling | T_SETUP | 0.92 | 0.96 | 1.00 | 0.56 | 0.60 | 0.65 | 0.39 | 0.42 | 0.46 | 1.00 |
@@ -118,6 +119,16 @@ output delay of the slower of a one and a zero. The write time is the later
 of the wr path (T_WR_STROBE + T_WR_GATE) and the address path (T_ADDR_BUF +
 T_WRITE_DECODE), plus the cell flip (T_FLIP). A one is the slow read,
 because the read bit line rests low.
+
+The least wr pulses are simulated, not summed from these delays. wr_i rises
+slowly by design, so a short pulse ends before wr_i and the write gate bring
+wwl to mid-rail. `make model` finds the least pulse at the wr pin that
+writes a one and a zero, by bisection to 4 ps on a slice of the periphery
+with two extracted columns, once with the address set 1 ns ahead of wr
+(T_WR_MIN) and once with the address moving with wr (T_WR_MIN_ADDR). Each
+figure is that pulse plus 15 %. The whole extracted macro needs up to 8 %
+more than the slice when the address moves with wr, because its address
+lines couple to each other.
 
 Address setup and hold are 0 ns by design. They are set by the decoder's
 timing, not by a simulated figure. The write word line opens only when both
@@ -202,7 +213,7 @@ notifier. The figures that set the rules are in the timing table.
 |---|---|---|---|
 | 1 | addr moves while wr is high | the old and the new word are X | none |
 | 2 | wr pulse shorter than the least wr pulse | the addressed word is X | T_WR_MIN |
-| 2 | wr falls so early that the word line closes before the cell flips | the addressed word is X | T_WWL_OFF and the write time |
+| 2 | wr falls sooner than T_WR_MIN_ADDR after the address arrived | the addressed word is X | T_WR_MIN_ADDR |
 | 3 | bit_in moves within T_SETUP before wr falls | those bits are X in the word | T_SETUP |
 | 3 | bit_in moves within T_HOLD after wr falls, when T_HOLD is above 0 | those bits are X in the word | T_HOLD |
 | 4 | wr is X or Z, or addr moves while wr is X or Z | the addressed word is X, and the whole memory if addr is also X or Z | none |

@@ -54,9 +54,10 @@ when wr rises and must stay stable until wr has fallen. The addressed word
 takes bit_in within the write time. bit_in must be stable from the bit_in
 setup time before wr falls. It may change at the instant wr falls, because
 the write driver delays the data until the word line has closed. The wr
-pulse must last at least the least wr pulse. If the address changes on wr's
-rising edge, the word line waits for the decoder, so the pulse must last the
-longer time given for that case.
+pulse must last at least T_WR_MIN, and wr must fall no sooner than
+T_WR_MIN_ADDR after the address arrived. An address that changes on wr's
+rising edge makes the word line wait for the decoder, so that case needs the
+longer time.
 
 **Write-through.** With rd and wr both high on one word, the word being
 written is read. bit_out shows the new data after the write time plus the
@@ -100,13 +101,13 @@ the range, which is the figure to design to.
 
 | Figure | From | ss -40 C | ss 25 C | ss 105 C | tt -40 C | tt 25 C | tt 105 C | ff -40 C | ff 25 C | ff 105 C | Largest |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| read access | read path, slower of a one and a zero | 3.35 | 3.28 | 3.08 | 2.12 | 2.09 | 2.02 | 1.40 | 1.41 | 1.42 | 3.35 |
+| read access | read path, slower of a one and a zero | 3.35 | 3.28 | 3.08 | 2.12 | 2.09 | 2.02 | 1.40 | 1.41 | 1.41 | 3.35 |
 | write time | write path | 1.65 | 1.61 | 1.56 | 1.10 | 1.09 | 1.08 | 0.76 | 0.77 | 0.79 | 1.65 |
 | write-through time | write time plus read access | 5.01 | 4.90 | 4.65 | 3.22 | 3.18 | 3.11 | 2.17 | 2.18 | 2.20 | 5.01 |
 | read-off time | T_READ_OFF | 2.73 | 2.90 | 3.10 | 1.70 | 1.85 | 2.09 | 1.16 | 1.31 | 1.54 | 3.10 |
 | least rd-low time | T_RD_LOW_MIN | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least wr pulse, address set ahead | T_WR_MIN | 0.78 | 0.80 | 0.79 | 0.56 | 0.57 | 0.57 | 0.40 | 0.41 | 0.42 | 0.80 |
-| least wr pulse, address with wr | write time less T_WWL_OFF | 0.96 | 0.95 | 0.94 | 0.66 | 0.67 | 0.67 | 0.48 | 0.49 | 0.50 | 0.96 |
+| least wr pulse, address set ahead | T_WR_MIN | 1.27 | 1.28 | 1.24 | 0.87 | 0.88 | 0.88 | 0.62 | 0.63 | 0.64 | 1.28 |
+| least wr pulse from the address, address with wr | T_WR_MIN_ADDR | 1.42 | 1.40 | 1.36 | 0.96 | 0.96 | 0.96 | 0.68 | 0.69 | 0.70 | 1.42 |
 | address setup to wr rising | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | address hold after wr falling | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | bit_in setup to wr falling | T_SETUP | 1.39 | 1.40 | 1.39 | 0.87 | 0.90 | 0.93 | 0.60 | 0.63 | 0.66 | 1.40 |
@@ -118,6 +119,16 @@ output delay of the slower of a one and a zero. The write time is the later
 of the wr path (T_WR_STROBE + T_WR_GATE) and the address path (T_ADDR_BUF +
 T_WRITE_DECODE), plus the cell flip (T_FLIP). A one is the slow read,
 because the read bit line rests low.
+
+The least wr pulses are simulated, not summed from these delays. wr_i rises
+slowly by design, so a short pulse ends before wr_i and the write gate bring
+wwl to mid-rail. `make model` finds the least pulse at the wr pin that
+writes a one and a zero, by bisection to 4 ps on a slice of the periphery
+with two extracted columns, once with the address set 1 ns ahead of wr
+(T_WR_MIN) and once with the address moving with wr (T_WR_MIN_ADDR). Each
+figure is that pulse plus 15 %. The whole extracted macro needs up to 8 %
+more than the slice when the address moves with wr, because its address
+lines couple to each other.
 
 Address setup and hold are 0 ns by design. They are set by the decoder's
 timing, not by a simulated figure. The write word line opens only when both
@@ -203,7 +214,7 @@ notifier. The figures that set the rules are in the timing table.
 |---|---|---|---|
 | 1 | addr moves while wr is high | the old and the new word are X | none |
 | 2 | wr pulse shorter than the least wr pulse | the addressed word is X | T_WR_MIN |
-| 2 | wr falls so early that the word line closes before the cell flips | the addressed word is X | T_WWL_OFF and the write time |
+| 2 | wr falls sooner than T_WR_MIN_ADDR after the address arrived | the addressed word is X | T_WR_MIN_ADDR |
 | 3 | bit_in moves within T_SETUP before wr falls | those bits are X in the word | T_SETUP |
 | 3 | bit_in moves within T_HOLD after wr falls, when T_HOLD is above 0 | those bits are X in the word | T_HOLD |
 | 4 | wr is X or Z, or addr moves while wr is X or Z | the addressed word is X, and the whole memory if addr is also X or Z | none |

@@ -247,3 +247,45 @@ figures come from the block benches under benches/blocks/ on the schematic.
   configuration is; run alone with `signoff run -j 1` it passed in
   216 s with the same figures. The CI run of commit 32d87b0, with it, passed
   in 26 min 6 s; the models configuration's faults took 240 s.
+
+## Timed model
+
+- **A least wr pulse that wrote nothing.** T_WR_MIN was the sum T_WR_STROBE
+  + T_WR_GATE + T_FLIP - T_WWL_OFF of delays taken with 5 ns pulses, and the
+  least pulse with the address moving with wr was the write time less
+  T_WWL_OFF. wr_i rises slowly by design and falls fast, so a pulse that
+  short ends before wr_i and the write gate bring wwl to mid-rail, and the
+  model stored the word. `benches/pulse.tcl` writes four words of the whole
+  extracted macro with pulses of exactly a parameter set's figures. On
+  commit a2f1c62 it left all 64 written bits unwritten, and no other word
+  disturbed, at every point it was run: tt, 1.2 V, 25 C (0.3735 and
+  0.4340 ns), ss, 1.08 V, -40 C (0.5339 and 0.6340 ns), ss, 1.08 V, 105 C
+  (0.5730 and 0.6752 ns) and ss, 0.95 V, -40 C (0.7837 and 0.9627 ns).
+  The fit now finds both least pulses at the wr pin by bisection on a
+  slice. Searching on the model's whole slice took 26 s of ngspice for
+  each trial of both cases at tt; the search slice keeps the decoders of
+  its two rows only, with the others as gate loads, and two extracted
+  columns that write opposite bits, which took 10 to 14 s. Its least
+  pulses, against probe runs of the same deck on the whole extraction
+  (pin pulses; the whole macro's least pulse lies between the two figures):
+
+  | Point | Address | Slice | Whole macro fails at | Whole macro writes at |
+  |---|---|---|---|---|
+  | tt, 1.2 V, 25 C | set ahead | 0.5067 ns | not run | 0.5027 ns |
+  | tt, 1.2 V, 25 C | with wr | 0.5475 ns | 0.5531 ns | 0.5631 ns |
+  | ss, 1.08 V, -40 C | set ahead | 0.7431 ns | 0.7101 ns | 0.7701 ns |
+  | ss, 1.08 V, -40 C | with wr | 0.8115 ns | 0.8603 ns | 0.8703 ns |
+  | ss, 0.95 V, -40 C | set ahead | 1.1076 ns | 1.0597 ns | 1.1097 ns |
+  | ss, 0.95 V, -40 C | with wr | 1.2361 ns | 1.2997 ns | 1.3297 ns |
+
+  With the address moving with wr the whole macro needs up to 8 % more
+  than the slice. Its flat extraction couples neighbouring address lines
+  (13 fF between a0 and a_n0, which switch in opposite directions), while
+  the slice's wire estimates load each line to ground only. Each figure is
+  therefore the slice's least pulse plus 15 %.
+- **Pin pulses off their figure.** The first cut of the pulse bench held
+  each pin pulse to 1 ps of its figure, after a run that measured each
+  source's offset. The ahead cases landed within 0.1 ps, but an edge of wr
+  that arrives with the address edges moved by up to 7 ps between two runs
+  of the same edges (0.9556 ns against 0.9627 ns at ss, 0.95 V, -40 C), so
+  the bench now holds each pin pulse to 1 % of its figure.
