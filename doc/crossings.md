@@ -171,3 +171,32 @@ The target took 9329 s (2 h 35 min) from start to end. Earlier decks with a
 self-test's logic itself is not on the transistors here: its sequence comes
 from the Icarus run, and its compare and timing are judged by the bist
 bench and the flow.
+
+## Least wr pulse
+
+`benches/pulse.tcl` writes four words of the whole extracted macro
+(`signoff/macro.toml`) with wr pulses of exactly the committed parameter
+set's least wr pulses: ones over zeros and zeros over ones, with the
+address set 1 ns ahead of wr (T_WR_MIN) and with the address moving with wr
+(the address-with-wr figure), and counts the wrong bits of all 256 cells 3
+ns after the last write. Its rows hold tt and ss, 1.08 V at both
+temperature ends, and it was run once more at crossing (a), ss, 0.95 V,
+-40 C, with `signoff sim signoff/macro.toml pulse --corner ss --at vdd=0.95
+--at temp=-40 -j 1`. On commit a2f1c62 the figures were the sums of
+long-pulse delays; on commit 715fafe they come from the bisection of
+`make model`.
+
+| Point | Commit | Address set ahead | Address with wr | Wrong bits |
+|---|---|---|---|---|
+| tt, 1.2 V, 25 C | a2f1c62 | 0.3735 ns | 0.4340 ns | 64 of 64 written, no other |
+| ss, 1.08 V, -40 C | a2f1c62 | 0.5339 ns | 0.6340 ns | 64 of 64 written, no other |
+| ss, 1.08 V, 105 C | a2f1c62 | 0.5730 ns | 0.6752 ns | 64 of 64 written, no other |
+| (a) ss, 0.95 V, -40 C | a2f1c62 | 0.7837 ns | 0.9627 ns | 64 of 64 written, no other |
+| tt, 1.2 V, 25 C | 715fafe | 0.5827 ns | 0.6318 ns | 0 |
+| ss, 1.08 V, -40 C | 715fafe | 0.8546 ns | 0.9332 ns | 0 |
+| ss, 1.08 V, 105 C | 715fafe | 0.9004 ns | 0.9834 ns | 0 |
+| (a) ss, 0.95 V, -40 C | 715fafe | 1.2737 ns | 1.4205 ns | 0 |
+
+Each pin pulse of the second runs lay within 1 % of its figure (at (a),
+1.2737 and 1.4206 to 1.4222 ns). The point (a) is outside both rows, and
+its run on commit 715fafe is the one record of it.

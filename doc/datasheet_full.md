@@ -128,7 +128,11 @@ with two extracted columns, once with the address set 1 ns ahead of wr
 (T_WR_MIN) and once with the address moving with wr (T_WR_MIN_ADDR). Each
 figure is that pulse plus 15 %. The whole extracted macro needs up to 8 %
 more than the slice when the address moves with wr, because its address
-lines couple to each other.
+lines couple to each other. The rows least_wr_pulse and least_wr_pulse_slow
+of `signoff/macro.toml` write four words of the whole extracted macro with
+pulses of exactly these figures, at tt 25 C and at ss -40 C and 105 C. On
+commit 715fafe each left no wrong bit (`signoff sim`, outside the CI run
+named below).
 
 Address setup and hold are 0 ns by design. They are set by the decoder's
 timing, not by a simulated figure. The write word line opens only when both

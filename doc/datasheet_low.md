@@ -128,7 +128,10 @@ with two extracted columns, once with the address set 1 ns ahead of wr
 (T_WR_MIN) and once with the address moving with wr (T_WR_MIN_ADDR). Each
 figure is that pulse plus 15 %. The whole extracted macro needs up to 8 %
 more than the slice when the address moves with wr, because its address
-lines couple to each other.
+lines couple to each other. `benches/pulse.tcl` writes four words of the
+whole extracted macro with pulses of exactly these figures. Run once at ss
+-40 C on commit 715fafe, with 1.2737 and 1.4205 ns, it left no wrong bit
+(`doc/crossings.md`). No row runs it in this range.
 
 Address setup and hold are 0 ns by design. They are set by the decoder's
 timing, not by a simulated figure. The write word line opens only when both
