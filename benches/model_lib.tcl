@@ -599,15 +599,17 @@ namespace eval model {
         with 8 7 0
     }
     variable pulse_lead 1.0
-    variable pulse_settle 3.0
+    variable pulse_settle 2.0
     variable pulse_resolution 0.004
 
-    # The search starts from the pulse that a sum of the long-pulse delays
-    # gives, which was 0.71 to 0.79 times the least pulse that writes. The
+    # The search brackets each case from the pulse that a sum of the
+    # long-pulse delays gives: over the 18 committed sets the least pulse
+    # that writes was 1.33 to 1.41 times that sum with the address set
+    # ahead, and 1.22 to 1.28 times with the address moving with wr. The
     # whole extracted macro needed up to 8 % more than the slice with the
     # address moving with wr, since its address lines couple to each other,
     # so the figures are the least pulses found plus 15 %.
-    variable pulse_bracket {1.2 1.6}
+    variable pulse_bracket {ahead {1.30 1.45} with {1.20 1.32}}
     variable pulse_guard 1.15
 }
 
@@ -616,7 +618,6 @@ namespace eval model {
 # close after wr falls
 proc model::pulse_brackets {fitted} {
     variable pulse_bracket
-    lassign $pulse_bracket low high
     set flip_less_off [expr {[dict get $fitted T_FLIP] - [dict get $fitted T_WWL_OFF]}]
     set brackets {}
     foreach case {ahead with} path [list \
@@ -624,6 +625,7 @@ proc model::pulse_brackets {fitted} {
         [expr {max([dict get $fitted T_WR_STROBE] + [dict get $fitted T_WR_GATE],
                    [dict get $fitted T_ADDR_BUF] + [dict get $fitted T_WRITE_DECODE])}]] {
         set sum [expr {$path + $flip_less_off}]
+        lassign [dict get $pulse_bracket $case] low high
         if {!($sum > 0)} {
             error "pulse brackets: the $case path sums to [format %.4f $sum] ns"
         }

@@ -247,11 +247,11 @@ proc found_pins {found} {
     return $pins
 }
 
-test pulse-brackets-known {each case's bracket is 1.2 to 1.6 times its path sum, on a 10 ps grid} -body {
+test pulse-brackets-known {each case's bracket is its own multiple of its path sum, on a 10 ps grid} -body {
     set brackets [model::pulse_brackets $terms]
     set moved [model::pulse_brackets [dict replace $terms T_FLIP 0.1002]]
     list [dict map {case bracket} $brackets {lmap value $bracket {format %.4f $value}}] [expr {$moved eq $brackets}]
-} -result {{ahead {0.2300 0.3000} with {0.4200 0.5600}} 1}
+} -result {{ahead {0.2500 0.2800} with {0.4200 0.4600}} 1}
 
 test pulse-brackets-negative {a path that sums to no time fails} -body {
     model::pulse_brackets [dict replace $terms T_WWL_OFF 2.0]

@@ -17,7 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    0.3672  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.0885  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.1961  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.4395  // least wr pulse, address set ahead
-`define SRAM16X16_T_WR_MIN_ADDR     0.4792  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_WR_MIN          0.4386  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.4793  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           0.4646  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

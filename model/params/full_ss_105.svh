@@ -17,7 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    0.7409  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.2070  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.4446  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.9004  // least wr pulse, address set ahead
-`define SRAM16X16_T_WR_MIN_ADDR     0.9834  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_WR_MIN          0.9017  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.9828  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           1.0030  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -18,6 +18,6 @@
 `define SRAM16X16_T_FLIP            0.1297  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.2836  // wr fall to wwl at mid-rail
 `define SRAM16X16_T_WR_MIN          0.6051  // least wr pulse, address set ahead
-`define SRAM16X16_T_WR_MIN_ADDR     0.6597  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_WR_MIN_ADDR     0.6586  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           0.6477  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -17,7 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    0.4540  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.1268  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.2700  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          0.5556  // least wr pulse, address set ahead
-`define SRAM16X16_T_WR_MIN_ADDR     0.6036  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_WR_MIN          0.5568  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     0.6057  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           0.5595  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall

@@ -17,7 +17,7 @@
 `define SRAM16X16_T_WRITE_DECODE    1.0285  // a line to wwl, nand4, select, write gate and word line
 `define SRAM16X16_T_FLIP            0.2932  // wwl at mid-rail to the cell nodes crossing
 `define SRAM16X16_T_WWL_OFF         0.6211  // wr fall to wwl at mid-rail
-`define SRAM16X16_T_WR_MIN          1.2414  // least wr pulse, address set ahead
-`define SRAM16X16_T_WR_MIN_ADDR     1.3619  // least wr pulse from the address, address moving with wr
+`define SRAM16X16_T_WR_MIN          1.2440  // least wr pulse, address set ahead
+`define SRAM16X16_T_WR_MIN_ADDR     1.3673  // least wr pulse from the address, address moving with wr
 `define SRAM16X16_T_SETUP           1.3896  // bit_in setup before the wr fall
 `define SRAM16X16_T_HOLD            0.0000  // bit_in hold after the wr fall
