@@ -183,13 +183,13 @@ model_params_current read 0.3 ps in that run because the address and
 strobe buffers' input pads had been redrawn after `make model` last ran.
 `make model` has since rewritten every set with the least wr pulses found by
 bisection, and the model bench then read 0 ps at tt and at ss, 0.95 V,
--40 C (`signoff sim`, commit 715fafe).
+-40 C (`signoff sim`, commit 96582d6).
 
 `signoff/macro.toml` also holds least_wr_pulse (tt) and least_wr_pulse_slow
 (ss, 1.08 V, -40 and 105 C), which are not in the run named above. Each
 writes four words of the whole extraction with wr pulses of exactly the
 committed parameter set's T_WR_MIN and T_WR_MIN_ADDR, held to 1 % at the
-pin, and counts the wrong bits of all 256 cells. On commit 715fafe they
+pin, and counts the wrong bits of all 256 cells. On commit 96582d6 they
 gave 0 wrong bits at every point, and 0 once more at ss, 0.95 V, -40 C;
 on commit a2f1c62, with the former summed figures, all 64 written bits
 stayed unwritten at each of those points (`doc/crossings.md`).

@@ -183,7 +183,7 @@ ns after the last write. Its rows hold tt and ss, 1.08 V at both
 temperature ends, and it was run once more at crossing (a), ss, 0.95 V,
 -40 C, with `signoff sim signoff/macro.toml pulse --corner ss --at vdd=0.95
 --at temp=-40 -j 1`. On commit a2f1c62 the figures were the sums of
-long-pulse delays; on commit 715fafe they come from the bisection of
+long-pulse delays; on commit 96582d6 they come from the bisection of
 `make model`.
 
 | Point | Commit | Address set ahead | Address with wr | Wrong bits |
@@ -192,11 +192,11 @@ long-pulse delays; on commit 715fafe they come from the bisection of
 | ss, 1.08 V, -40 C | a2f1c62 | 0.5339 ns | 0.6340 ns | 64 of 64 written, no other |
 | ss, 1.08 V, 105 C | a2f1c62 | 0.5730 ns | 0.6752 ns | 64 of 64 written, no other |
 | (a) ss, 0.95 V, -40 C | a2f1c62 | 0.7837 ns | 0.9627 ns | 64 of 64 written, no other |
-| tt, 1.2 V, 25 C | 715fafe | 0.5827 ns | 0.6318 ns | 0 |
-| ss, 1.08 V, -40 C | 715fafe | 0.8546 ns | 0.9332 ns | 0 |
-| ss, 1.08 V, 105 C | 715fafe | 0.9004 ns | 0.9834 ns | 0 |
-| (a) ss, 0.95 V, -40 C | 715fafe | 1.2737 ns | 1.4205 ns | 0 |
+| tt, 1.2 V, 25 C | 96582d6 | 0.5827 ns | 0.6331 ns | 0 |
+| ss, 1.08 V, -40 C | 96582d6 | 0.8546 ns | 0.9338 ns | 0 |
+| ss, 1.08 V, 105 C | 96582d6 | 0.9017 ns | 0.9828 ns | 0 |
+| (a) ss, 0.95 V, -40 C | 96582d6 | 1.2798 ns | 1.4230 ns | 0 |
 
 Each pin pulse of the second runs lay within 1 % of its figure (at (a),
-1.2737 and 1.4206 to 1.4222 ns). The point (a) is outside both rows, and
-its run on commit 715fafe is the one record of it.
+1.2798 and 1.4229 to 1.4231 ns). The point (a) is outside both rows, and
+its run on commit 96582d6 is the one record of it.

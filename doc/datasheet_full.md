@@ -107,7 +107,7 @@ the range, which is the figure to design to.
 | read-off time | T_READ_OFF | 1.97 | 2.15 | 2.40 | 1.19 | 1.35 | 1.60 | 0.84 | 0.98 | 1.19 | 2.40 |
 | least rd-low time | T_RD_LOW_MIN | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | least wr pulse, address set ahead | T_WR_MIN | 0.85 | 0.89 | 0.90 | 0.56 | 0.58 | 0.61 | 0.39 | 0.41 | 0.44 | 0.90 |
-| least wr pulse from the address, address with wr | T_WR_MIN_ADDR | 0.93 | 0.97 | 0.98 | 0.60 | 0.63 | 0.66 | 0.42 | 0.45 | 0.48 | 0.98 |
+| least wr pulse from the address, address with wr | T_WR_MIN_ADDR | 0.93 | 0.96 | 0.98 | 0.61 | 0.63 | 0.66 | 0.42 | 0.45 | 0.48 | 0.98 |
 | address setup to wr rising | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | address hold after wr falling | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | bit_in setup to wr falling | T_SETUP | 0.92 | 0.96 | 1.00 | 0.56 | 0.60 | 0.65 | 0.39 | 0.42 | 0.46 | 1.00 |
@@ -131,7 +131,7 @@ more than the slice when the address moves with wr, because its address
 lines couple to each other. The rows least_wr_pulse and least_wr_pulse_slow
 of `signoff/macro.toml` write four words of the whole extracted macro with
 pulses of exactly these figures, at tt 25 C and at ss -40 C and 105 C. On
-commit 715fafe each left no wrong bit (`signoff sim`, outside the CI run
+commit 96582d6 each left no wrong bit (`signoff sim`, outside the CI run
 named below).
 
 Address setup and hold are 0 ns by design. They are set by the decoder's

@@ -106,8 +106,8 @@ the range, which is the figure to design to.
 | write-through time | write time plus read access | 5.01 | 4.90 | 4.65 | 3.22 | 3.18 | 3.11 | 2.17 | 2.18 | 2.20 | 5.01 |
 | read-off time | T_READ_OFF | 2.73 | 2.90 | 3.10 | 1.70 | 1.85 | 2.09 | 1.16 | 1.31 | 1.54 | 3.10 |
 | least rd-low time | T_RD_LOW_MIN | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| least wr pulse, address set ahead | T_WR_MIN | 1.27 | 1.28 | 1.24 | 0.87 | 0.88 | 0.88 | 0.62 | 0.63 | 0.64 | 1.28 |
-| least wr pulse from the address, address with wr | T_WR_MIN_ADDR | 1.42 | 1.40 | 1.36 | 0.96 | 0.96 | 0.96 | 0.68 | 0.69 | 0.70 | 1.42 |
+| least wr pulse, address set ahead | T_WR_MIN | 1.28 | 1.29 | 1.24 | 0.88 | 0.88 | 0.88 | 0.62 | 0.63 | 0.64 | 1.29 |
+| least wr pulse from the address, address with wr | T_WR_MIN_ADDR | 1.42 | 1.41 | 1.37 | 0.96 | 0.96 | 0.96 | 0.68 | 0.69 | 0.71 | 1.42 |
 | address setup to wr rising | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | address hold after wr falling | by design | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | bit_in setup to wr falling | T_SETUP | 1.39 | 1.40 | 1.39 | 0.87 | 0.90 | 0.93 | 0.60 | 0.63 | 0.66 | 1.40 |
@@ -130,7 +130,7 @@ figure is that pulse plus 15 %. The whole extracted macro needs up to 8 %
 more than the slice when the address moves with wr, because its address
 lines couple to each other. `benches/pulse.tcl` writes four words of the
 whole extracted macro with pulses of exactly these figures. Run once at ss
--40 C on commit 715fafe, with 1.2737 and 1.4205 ns, it left no wrong bit
+-40 C on commit 96582d6, with 1.2798 and 1.4230 ns, it left no wrong bit
 (`doc/crossings.md`). No row runs it in this range.
 
 Address setup and hold are 0 ns by design. They are set by the decoder's

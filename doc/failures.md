@@ -289,3 +289,15 @@ figures come from the block benches under benches/blocks/ on the schematic.
   that arrives with the address edges moved by up to 7 ps between two runs
   of the same edges (0.9556 ns against 0.9627 ns at ss, 0.95 V, -40 C), so
   the bench now holds each pin pulse to 1 % of its figure.
+- **CI took 34 min 34 s.** With the least wr pulse search in every fit, a
+  clean-clone run of commit 5a2d02a passed every configuration but took
+  34 min 34 s of wall time and 14,625 s of CPU on 8 cores. Under CI's load
+  each search trial took about 24 s, 144 s of the model bench's 535 s at
+  tt, and the model bench runs at nine points and four more for its fault.
+  The search first bracketed both cases at 1.2 to 1.6 times the long-pulse
+  sum and judged the cells 3 ns after wr fell, which took 5 to 7 trials a
+  case (the slice figures in the entry above come from it). Its brackets
+  are now 1.30 to 1.45 times the sum with the address set ahead and 1.20
+  to 1.32 times with the address moving with wr, from the ratios of the 18
+  sets, and the cells are judged 2 ns after wr falls. That takes 3 to 5
+  trials a case, and moved no least pulse by more than 7 ps.
