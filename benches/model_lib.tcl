@@ -692,14 +692,17 @@ proc model::pulse_deck {includes subcircuits top_lines widths} {
         if {![string is double -strict $width] || !($width > 0.0)} {
             error "pulse deck: width $width of $case is not a positive time"
         }
+
+        # The first open write sets the address and data at time zero, and
+        # each write after it starts from the one before.
+        if {[llength $writes] == 0} {
+            lappend addr_edges [list 0 $from]
+            lappend bit_in_edges [list 0 [expr {!$bit}]]
+        }
         set rise [expr {$time + $pulse_lead}]
         set fall [expr {$rise + $width}]
-        if {$case eq "ahead"} {
-            lappend addr_edges [list 0 $from] [list $time $row]
-        } else {
-            lappend addr_edges [list 0 $from] [list $rise $row]
-        }
-        lappend bit_in_edges [list 0 [expr {!$bit}]] [list $time $bit]
+        lappend addr_edges [list [expr {$case eq "ahead" ? $time : $rise}] $row]
+        lappend bit_in_edges [list $time $bit]
         lappend wr_edges [list $rise 1] [list $fall 0]
         set index [llength $writes]
         set judged [format %.3fn [expr {$fall + $pulse_settle - 0.1}]]
@@ -723,10 +726,7 @@ proc model::pulse_deck {includes subcircuits top_lines widths} {
         error "pulse deck: no case to write"
     }
 
-    # Inputs, blocks and stored data, with rd low. Writes that follow one
-    # another start from the previous one's address and data.
-    set addr_edges [model::joined_edges $addr_edges]
-    set bit_in_edges [model::joined_edges $bit_in_edges]
+    # inputs, blocks and stored data, with rd low
     lappend lines "* inputs through the kit's buffer"
     lappend lines {*}[model::address_sources $addr_edges]
     lappend lines {*}[model::source rd {{0 0}}]
@@ -789,7 +789,7 @@ proc model::pulse_blocks {subcircuits top_lines used_rows} {
         lappend lines "cout$c bit_out$c vss 10f"
     }
     lappend lines "" "* top-level wires between the drawn blocks"
-    lappend lines "xw_bus a_n0 a0 a_n1 a1 a_n2 a2 a_n3 a3 wr_i rd_i rd_n vss decoder_wires"
+    lappend lines "xw_bus [join $floorplan::bus { }] vss decoder_wires"
     foreach row $used_rows {
         lappend lines "xw_row$row wwl$row rwl$row rwl_b$row vss row_wires"
     }
@@ -799,18 +799,6 @@ proc model::pulse_blocks {subcircuits top_lines used_rows} {
     lappend lines "xw_next0 xcol0.rbl wbl1 column_neighbour" "xw_next1 xcol1.rbl vss column_neighbour"
     lappend lines "" {*}[model::column_loads $subcircuits $used_rows 14]
     return $lines
-}
-
-# Edges {time level} with the level at time zero taken from the first, and
-# every later edge that keeps the level dropped
-proc model::joined_edges {edges} {
-    set kept [list [list 0 [lindex $edges 0 1]]]
-    foreach edge [lrange $edges 1 end] {
-        if {[lindex $edge 0] > 0 && [lindex $edge 1] != [lindex $kept end 1]} {
-            lappend kept $edge
-        }
-    }
-    return $kept
 }
 
 # Names that a search deck's log must print

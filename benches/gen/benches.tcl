@@ -98,8 +98,10 @@ proc header {title {files {}}} {
     return $lines
 }
 
-# macro on its own supply, inputs through sg13g2_buf_2 on the bench supply
-proc fixture {} {
+# Macro on its own supply, inputs through sg13g2_buf_2 on the bench supply.
+# The least-pulse decks give wr's edges to 0.1 ps (wr_places 4), because
+# they set its pulse width at the pin to a parameter set's figure.
+proc fixture {{wr_places 3}} {
     global bits abits words
     set lines {}
     lappend lines "* supplies"
@@ -108,7 +110,7 @@ proc fixture {} {
     lappend lines ""
     lappend lines "* inputs"
     foreach name [concat [seq addr $abits] [seq bit_in $bits] wr rd] {
-        lappend lines [pwl_source $name [expr {$name eq "wr" ? $::wr_places : 3}]]
+        lappend lines [pwl_source $name [expr {$name eq "wr" ? $wr_places : 3}]]
         lappend lines "xbuf_$name $name in_$name vdd_tb 0 sg13g2_buf_2"
     }
     lappend lines ""
@@ -121,10 +123,6 @@ proc fixture {} {
     }
     return $lines
 }
-
-# wr's source edges to 0.1 ps in the least-pulse decks, whose pulse width
-# at the pin is set to a parameter set's figure
-set wr_places 3
 
 # A cell node as the benches reach it. The models configuration simulates
 # the drawn column's flat extraction, whose nets keep the schematic's names
@@ -544,7 +542,7 @@ proc pulse_word {word} {
 # Lines of the deck, for the whole macro's flat extraction, from a source
 # width in ns for each write
 proc pulse_bench {widths} {
-    global words bits abits pulse_writes wr_places
+    global words bits abits pulse_writes
     set lead 1.0
     set settle 3.0
     if {[llength $widths] != [llength $pulse_writes] / 4} {
@@ -566,10 +564,8 @@ proc pulse_bench {widths} {
         set time [expr {$rise + $width + $settle}]
     }
 
-    set wr_places 4
     set lines [header "sram16x16 least wr pulse bench"]
-    lappend lines {*}[fixture]
-    set wr_places 3
+    lappend lines {*}[fixture 4]
     lappend lines ""
     lappend lines "* stored data: the inverse of each written word, checkerboard elsewhere"
     for {set w 0} {$w < $words} {incr w} { lappend lines {*}[store $w [pulse_word $w]] }
