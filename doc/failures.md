@@ -266,8 +266,11 @@ figures come from the block benches under benches/blocks/ on the schematic.
   each trial of both cases at tt; the search slice keeps the decoders of
   its two rows only, with the others as gate loads, and two extracted
   columns that write opposite bits, which took 10 to 14 s. Its least
-  pulses, against probe runs of the same deck on the whole extraction
-  (pin pulses; the whole macro's least pulse lies between the two figures):
+  pulses, against probe runs of the pulse bench's deck on the whole macro's
+  flat extraction, both run by hand on the netlists of commit a2f1c62, which
+  later commits of this change keep (the slice simulates every leaf's
+  extraction with the top level's estimated wires; pin pulses; the whole
+  macro's least pulse lies between the two figures):
 
   | Point | Address | Slice | Whole macro fails at | Whole macro writes at |
   |---|---|---|---|---|
@@ -285,10 +288,11 @@ figures come from the block benches under benches/blocks/ on the schematic.
   therefore the slice's least pulse plus 15 %.
 - **Pin pulses off their figure.** The first cut of the pulse bench held
   each pin pulse to 1 ps of its figure, after a run that measured each
-  source's offset. The ahead cases landed within 0.1 ps, but an edge of wr
-  that arrives with the address edges moved by up to 7 ps between two runs
-  of the same edges (0.9556 ns against 0.9627 ns at ss, 0.95 V, -40 C), so
-  the bench now holds each pin pulse to 1 % of its figure.
+  source's offset. In its runs on the whole macro's flat extraction, ahead
+  of commit a2f1c62, the ahead cases landed within 0.1 ps, but an edge of
+  wr that arrives with the address edges moved by up to 7 ps between two
+  runs of the same edges (0.9556 ns against 0.9627 ns at ss, 0.95 V,
+  -40 C), so the bench now holds each pin pulse to 1 % of its figure.
 - **CI took 34 min 34 s.** With the least wr pulse search in every fit, a
   clean-clone run of commit 5a2d02a passed every configuration but took
   34 min 34 s of wall time and 14,625 s of CPU on 8 cores. Under CI's load
