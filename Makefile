@@ -54,10 +54,12 @@ leaves:
 	rm -f $(LEAVES:%=build/layout/%.gds)
 	@$(foreach cell,$(LEAVES),$(call draw,$(cell));)
 
+# The macro's LEF must give vdd USE POWER and vss USE GROUND.
 layout: leaves
 	rm -f build/layout/sram16x16.gds build/layout/sram16x16.lef
 	@$(call draw,sram16x16)
 	test -s build/layout/sram16x16.lef
+	$(TCLSH) layout/supply_pins.tcl build/layout/sram16x16.lef
 
 tests:
 	$(TCLSH) tests/all.tcl
