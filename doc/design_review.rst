@@ -456,6 +456,12 @@ Findings while drawing the macro
      - layout/sram16x16.tcl joins any two pads on one bus line that sit
        closer than a space apart.
      - signoff/macro.toml drc
+   * - D7
+     - The LEF's vss pin had no USE: each vss label's box also held a
+       bit_out label, so Magic refused ``port use ground``.
+     - breaks the LEF view
+     - The pin procedure names the port.
+     - make layout (layout/supply_pins.tcl); tests/layout/lef.test
 
 Findings while building the self-test
 -------------------------------------

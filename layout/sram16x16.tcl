@@ -200,7 +200,8 @@ proc pin {name layer x1 y1 x2 y2 {use ""}} {
     label $name c $layer
     port make
     if {$use ne ""} {
-        port use $use
+        # by name: a vss stripe's box also holds its column's bit_out label
+        port $name use $use
     }
 }
 

@@ -240,8 +240,10 @@ and bit_out on Metal3 at the foot, and vdd and vss on Metal4. vdd and vss
 run as 32 Metal4 stripes, 1.2 um
 wide and 0.555 um apart, over the array, so that a chip's Metal5 grid can
 cross them. Magic writes `build/layout/sram16x16.lef` with the inner metal
-as obstructions, and the sign-off's LEF check passes it (40 pins, no metal
-outside a PIN or OBS). The macro is 131.435 x 67.13 um, which misses the
+as obstructions, vdd as USE POWER and vss as USE GROUND, which `make
+layout` checks with `layout/supply_pins.tcl` (tested in
+`tests/layout/lef.test`), and the sign-off's LEF check passes it (40 pins,
+no metal outside a PIN or OBS). The macro is 131.435 x 67.13 um, which misses the
 plan's 110 x 75 um outline: the 16 columns alone take 96.2 um at their
 6.015 um pitch (listed in `signoff/pending` as macro_outline).
 

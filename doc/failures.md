@@ -201,6 +201,20 @@ figures come from the block benches under benches/blocks/ on the schematic.
   model_agreement_slow gave no value and the fault counted as not caught.
   The read decks now set each rbl to its rest level, low, by .ic, as they
   set every cell; the faulty deck then starts in 55 s of a short run.
+- **vss with no USE in the LEF.** The LEF that `make layout` wrote gave vdd
+  USE POWER and vss no USE, so a place-and-route flow would read vss as a
+  signal pin and leave it off the ground grid. The pin procedure of
+  layout/sram16x16.tcl labels each vss Metal4 stripe with a box over the
+  whole stripe, which also holds its column's bit_out label at the foot.
+  Magic then refused `port use ground` ("Exactly one label may be present
+  under the cursor box") and printed it without stopping the script, and
+  the sign-off's LEF check passed that LEF. The procedure now names the
+  port (`port vss use ground`), and all 16 vss labels carry ground. `make
+  layout` fails unless layout/supply_pins.tcl finds vdd USE POWER and vss
+  USE GROUND; on commit 6c21e16, which added that check ahead of the fix,
+  it failed with "vss: no USE, wants USE GROUND". The written LEF changed
+  only in PIN vss, which gained USE GROUND and, like vdd, now has no
+  ANTENNADIFFAREA line.
 
 ## Self-test
 
