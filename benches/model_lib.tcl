@@ -788,15 +788,8 @@ proc model::pulse_blocks {subcircuits top_lines used_rows} {
         lappend lines "xcol$c wbl$c wbl_b$c [join $row_ports { }] rd_n bit_out$c vdd vss column"
         lappend lines "cout$c bit_out$c vss 10f"
     }
-    lappend lines "" "* top-level wires between the drawn blocks"
-    lappend lines "xw_bus [join $floorplan::bus { }] vss decoder_wires"
-    foreach row $used_rows {
-        lappend lines "xw_row$row wwl$row rwl$row rwl_b$row vss row_wires"
-    }
-    foreach c {0 1} {
-        lappend lines "xw_bit$c wbl$c wbl_b$c bit_out$c vss bit_wires"
-    }
-    lappend lines "xw_next0 xcol0.rbl wbl1 column_neighbour" "xw_next1 xcol1.rbl vss column_neighbour"
+    lappend lines "" {*}[floorplan::wire_lines "" "" vss {bit_out0 bit_out1} $used_rows]
+    lappend lines "xw_next1 xcol1.rbl vss column_neighbour"
     lappend lines "" {*}[model::column_loads $subcircuits $used_rows 14]
     return $lines
 }

@@ -189,17 +189,21 @@ proc floorplan::wire_lengths {} {
 
 # Instances of the wire estimates (ip/wires.spi) on the nets of a schematic
 # macro or decoder: top and decoder prefix the nets of the top level and of
-# the decoder, and bit_outs names the output node of each column to load
-proc floorplan::wire_lines {top decoder ground {bit_outs {}}} {
+# the decoder, bit_outs names the output node of each column to load, and
+# rows the rows whose lines to load (every row when empty)
+proc floorplan::wire_lines {top decoder ground {bit_outs {}} {rows {}}} {
     variable bus
     variable words
     set nodes {}
     foreach net $bus {
         lappend nodes [expr {[string match a* $net] ? "$decoder$net" : "$top$net"}]
     }
+    if {[llength $rows] == 0} {
+        for {set r 0} {$r < $words} {incr r} { lappend rows $r }
+    }
     set lines [list "* top-level wires between the drawn blocks"]
     lappend lines "xw_bus [join $nodes { }] $ground decoder_wires"
-    for {set r 0} {$r < $words} {incr r} {
+    foreach r $rows {
         lappend lines "xw_row$r ${top}wwl$r ${top}rwl$r ${top}rwl_b$r $ground row_wires"
     }
     set c 0
