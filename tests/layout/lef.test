@@ -6,16 +6,7 @@ source [file join [file dirname [info script]] .. lib layout.tcl]
 
 # Run the check on a LEF case; return its exit status and output lines.
 proc check_lef {name} {
-    set script [file join $::layout_root layout supply_pins.tcl]
-    set path [file join $::layout_root tests cases layout $name.lef]
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script $path 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "supply_pins.tcl did not run: $output"
-        }
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
+    lassign [run_script supply_pins.tcl [file join $::layout_root tests cases layout $name.lef]] status output
     list $status {*}[split $output \n]
 }
 

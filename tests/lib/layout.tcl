@@ -15,18 +15,25 @@ proc case_gds {name} {
         [file join $::layout_temp $name.gds]
 }
 
+# Run a script of layout/ in tclsh; return {status output}, where status is
+# its exit status.
+proc run_script {name args} {
+    set script [file join $::layout_root layout $name]
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "$name did not run: $output"
+        }
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status $output
+}
+
 # Run the rule check on a GDS file; return {status figures output}, where
 # figures is a dict of the "name = value" lines.
 proc run_rules {gds top} {
-    set script [file join $::layout_root layout rules.tcl]
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script $gds $top 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code ne "CHILDSTATUS"} {
-            error "rules.tcl did not run: $output"
-        }
-        set status [lindex [dict get $options -errorcode] 2]
-    }
+    lassign [run_script rules.tcl $gds $top] status output
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
